@@ -1,35 +1,52 @@
 * ----------------------------------------------------------------------------
-* frontend.spice   Pixel discharge branch and threshold buffer
+* frontend.spice   Pixel discharge branch and arrival driver
 * ----------------------------------------------------------------------------
 
 .subckt frontend vdd vss pixel precharge_n evaluate force arrival
 
 * precharge
-xmp_pre    node   precharge_n vdd    vdd sg13_lv_pmos w=1u    l=0.13u
+xmp_pre     node    precharge_n vdd     vdd sg13_lv_pmos w=1u   l=0.13u  ; 0.1 mV settling well inside 10 ns
 
 * node capacitor, bottom plate on vss
-xc_node    node   vss          cap_cmim w=7u l=7u
+xc_node     node    vss         cap_cmim w=4u l=4u                        ; 24 fF, the threshold gate adds about 80 fF
 
-* evaluate switch on the drain side of the pixel device
-xmn_eval   node   evaluate     drain  vss sg13_lv_nmos w=1u    l=0.13u
+* evaluate switch on the drain side
+xmn_eval    node    evaluate    drain   vss sg13_lv_nmos w=4u   l=0.13u  ; drop and its mismatch small against the pixel device
 
 * pixel device as four series segments
-xmn_pix1   drain  pixel        s1     vss sg13_lv_nmos w=0.9u  l=2u
-xmn_pix2   s1     pixel        s2     vss sg13_lv_nmos w=0.9u  l=2u
-xmn_pix3   s2     pixel        s3     vss sg13_lv_nmos w=0.9u  l=2u
-xmn_pix4   s3     pixel        vss    vss sg13_lv_nmos w=0.9u  l=2u
+xmn_pix1    drain   pixel       s1      vss sg13_lv_nmos w=1.4u l=2u     ; 11 um2 in all, segments average the fixed width error
+xmn_pix2    s1      pixel       s2      vss sg13_lv_nmos w=1.4u l=2u
+xmn_pix3    s2      pixel       s3      vss sg13_lv_nmos w=1.4u l=2u
+xmn_pix4    s3      pixel       vss     vss sg13_lv_nmos w=1.4u l=2u     ; W sets t(0.7 V) under 23 ns at ss, 1.32 V, 85 C
 
 * test pull-down
-xmn_test   node   force        vss    vss sg13_lv_nmos w=0.5u  l=0.5u
+xmn_test    node    force       vss     vss sg13_lv_nmos w=0.5u l=0.5u   ; trips the node within 3 ns, leaks under 1 pA
 
 * threshold inverter
-xmp_th     sense  node         vdd    vdd sg13_lv_pmos w=2u    l=1u
-xmn_th     sense  node         vss    vss sg13_lv_nmos w=1u    l=1u
+xmp_th      sense   node        vdd     vdd sg13_lv_pmos w=0.5u l=1u     ; weak, keeps crowbar low and the trip near 0.45 V
+xmn_th      sense   node        foot    vss sg13_lv_nmos w=2u   l=3u     ; 6 um2 for trip matching
+xmn_foot    foot    sharp       vss     vss sg13_lv_nmos w=1u   l=0.13u  ; opens after the trip, ends the crowbar
+xmp_latch   sense   sharp       vdd     vdd sg13_lv_pmos w=2u   l=0.13u  ; regenerative pull-up once sharp falls
 
-* buffers
-xmp_b1     sharp  sense        vdd    vdd sg13_lv_pmos w=1u    l=0.13u
-xmn_b1     sharp  sense        vss    vss sg13_lv_nmos w=0.5u  l=0.13u
-xmp_b2     arrival sharp       vdd    vdd sg13_lv_pmos w=3u    l=0.13u
-xmn_b2     arrival sharp       vss    vss sg13_lv_nmos w=1.5u  l=0.13u
+* first buffer, forced high during precharge to reset the latch
+xmp_b1      sharp   sense       vdd     vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp_reset   sharp   precharge_n vdd     vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_b1      sharp   sense       stack   vss sg13_lv_nmos w=1u   l=0.13u
+xmn_b1_foot stack   precharge_n vss     vss sg13_lv_nmos w=2u   l=0.13u
+
+* buffer chain, fanout about 2
+xmp_b2      rising  sharp       vdd     vdd sg13_lv_pmos w=1.5u l=0.13u
+xmn_b2      rising  sharp       vss     vss sg13_lv_nmos w=0.75u l=0.13u
+xmp_b3      falling rising      vdd     vdd sg13_lv_pmos w=3u   l=0.13u
+xmn_b3      falling rising      vss     vss sg13_lv_nmos w=1.5u l=0.13u
+xmp_b4      arrival falling     vdd     vdd sg13_lv_pmos w=6u   l=0.13u  ; 40 ps edge into two tree inputs and 5 fF
+xmn_b4      arrival falling     vss     vss sg13_lv_nmos w=3u   l=0.13u
+
+* estimated wire loads
+c_drain     drain   vss 2f
+c_sense     sense   vss 2f
+c_sharp     sharp   vss 2f
+c_rising    rising  vss 2f
+c_falling   falling vss 2f
 
 .ends frontend

@@ -1,0 +1,98 @@
+* energy bench
+
+* ----------------------------------------------------------------------------
+* Setup
+* ----------------------------------------------------------------------------
+* Two 40 ns cycles (10 ns precharge, 30 ns evaluation) from a precharged
+* start. The second cycle is measured: tile supply plus the charge the tile
+* draws on ctrl. Three pixel patterns, worst one reported.
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/tile.spice
+.include $ROOT/cells/centre.spice
+.csparam vdd_level = {vdd}
+.param p0=0.7 p1=0.7 p2=0.7 p3=0.7 p4=0.7 p5=0.7 p6=0.7 p7=0.7 p8=0.7
+
+v_supply  supply        0 {vdd}
+v_load    load_supply   0 {vdd}
+v_driver  driver_supply 0 {vdd}
+
+v_ctrl ctrl_source 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 50n 0 50.1n {vdd} 80n {vdd} 80.1n 0)
+v_test test_source 0 0
+
+v_pixel0 pixel_source0 0 {p0}
+v_pixel1 pixel_source1 0 {p1}
+v_pixel2 pixel_source2 0 {p2}
+v_pixel3 pixel_source3 0 {p3}
+v_pixel4 pixel_source4 0 {p4}
+v_pixel5 pixel_source5 0 {p5}
+v_pixel6 pixel_source6 0 {p6}
+v_pixel7 pixel_source7 0 {p7}
+v_pixel8 pixel_source8 0 {p8}
+v_force0 force_source0 0 0
+v_force1 force_source1 0 0
+v_force2 force_source2 0 0
+v_force3 force_source3 0 0
+v_force4 force_source4 0 0
+v_force5 force_source5 0 0
+v_force6 force_source6 0 0
+v_force7 force_source7 0 0
+v_force8 force_source8 0 0
+
+xfix supply load_supply driver_supply 0
++ pixel_source0 pixel_source1 pixel_source2 pixel_source3 pixel_source4
++ pixel_source5 pixel_source6 pixel_source7 pixel_source8
++ ctrl_source test_source
++ force_source0 force_source1 force_source2 force_source3 force_source4
++ force_source5 force_source6 force_source7 force_source8
++ flag_max flag_min fixture
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+let energy_pj = 0
+let worst = 0
+
+* all at 0.7 V, all at 1.2 V, mixed
+foreach pattern 1 2 3
+  if $pattern = 1
+    alterparam p0=0.7 p1=0.7 p2=0.7 p3=0.7 p4=0.7 p5=0.7 p6=0.7 p7=0.7 p8=0.7
+  end
+  if $pattern = 2
+    alterparam p0=1.2 p1=1.2 p2=1.2 p3=1.2 p4=1.2 p5=1.2 p6=1.2 p7=1.2 p8=1.2
+  end
+  if $pattern = 3
+    alterparam p0=0.95 p1=1.2 p2=0.7 p3=1.1 p4=0.8 p5=1.0 p6=0.9 p7=0.75 p8=1.15
+  end
+  reset
+  save v(supply) i(v_supply) v(xfix.ctrl) i(v.xfix.v_ctrl_meter)
+  tran 0.1n 81n
+
+  * a failed measurement keeps its old value, so each starts from a value that fails the row
+  let supply_pre = 1
+  let supply_eval = 1
+  let ctrl_pre = -1
+  let ctrl_eval = -1
+  let supply_power = -v(supply) * i(v_supply)
+  let ctrl_power = v(xfix.ctrl) * i(v.xfix.v_ctrl_meter)
+  meas tran supply_pre integ supply_power from=40n to=50.05n
+  meas tran supply_eval integ supply_power from=50.05n to=80n
+  meas tran ctrl_pre integ ctrl_power from=40n to=50.05n
+  meas tran ctrl_eval integ ctrl_power from=50.05n to=80n
+  let precharge_pj = (supply_pre + ctrl_pre) * 1e12
+  let evaluation_pj = (supply_eval + ctrl_eval) * 1e12
+  let total_pj = precharge_pj + evaluation_pj
+  echo "pattern $pattern: precharge $&precharge_pj pJ, evaluation $&evaluation_pj pJ, cycle $&total_pj pJ"
+  if total_pj > energy_pj
+    let energy_pj = total_pj
+    let worst = $pattern
+  end
+end
+
+echo "worst pattern: $&worst"
+print energy_pj
+.endc
+.end
