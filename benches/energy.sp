@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 * Setup
 * ----------------------------------------------------------------------------
-* Two 40 ns cycles (10 ns precharge, 30 ns evaluation) from a precharged
-* start. The second cycle is measured: tile supply plus the charge the tile
+* Two 40 ns cycles (10 ns precharge, 30 ns evaluation) after a supply ramp
+* and a first precharge. The second cycle is measured: tile supply plus the charge the tile
 * draws on ctrl. Three pixel patterns, worst one reported.
 
 .include $ROOT/benches/fixture.spice
@@ -13,11 +13,12 @@
 .csparam vdd_level = {vdd}
 .param p0=0.7 p1=0.7 p2=0.7 p3=0.7 p4=0.7 p5=0.7 p6=0.7 p7=0.7 p8=0.7
 
-v_supply  supply        0 {vdd}
-v_load    load_supply   0 {vdd}
-v_driver  driver_supply 0 {vdd}
+* supplies ramp from zero, because the latches' operating point can fail
+v_supply  supply        0 pwl(0 0 10n {vdd})
+v_load    load_supply   0 pwl(0 0 10n {vdd})
+v_driver  driver_supply 0 pwl(0 0 10n {vdd})
 
-v_ctrl ctrl_source 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 50n 0 50.1n {vdd} 80n {vdd} 80.1n 0)
+v_ctrl ctrl_source 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 70n 0 70.1n {vdd} 100n {vdd} 100.1n 0)
 v_test test_source 0 0
 
 v_pixel0 pixel_source0 0 {p0}
@@ -57,19 +58,44 @@ let energy_pj = 0
 let worst = 0
 
 * all at 0.7 V, all at 1.2 V, mixed
+* alterparam takes one parameter a line
 foreach pattern 1 2 3
   if $pattern = 1
-    alterparam p0=0.7 p1=0.7 p2=0.7 p3=0.7 p4=0.7 p5=0.7 p6=0.7 p7=0.7 p8=0.7
+    alterparam p0=0.7
+    alterparam p1=0.7
+    alterparam p2=0.7
+    alterparam p3=0.7
+    alterparam p4=0.7
+    alterparam p5=0.7
+    alterparam p6=0.7
+    alterparam p7=0.7
+    alterparam p8=0.7
   end
   if $pattern = 2
-    alterparam p0=1.2 p1=1.2 p2=1.2 p3=1.2 p4=1.2 p5=1.2 p6=1.2 p7=1.2 p8=1.2
+    alterparam p0=1.2
+    alterparam p1=1.2
+    alterparam p2=1.2
+    alterparam p3=1.2
+    alterparam p4=1.2
+    alterparam p5=1.2
+    alterparam p6=1.2
+    alterparam p7=1.2
+    alterparam p8=1.2
   end
   if $pattern = 3
-    alterparam p0=0.95 p1=1.2 p2=0.7 p3=1.1 p4=0.8 p5=1.0 p6=0.9 p7=0.75 p8=1.15
+    alterparam p0=0.95
+    alterparam p1=1.2
+    alterparam p2=0.7
+    alterparam p3=1.1
+    alterparam p4=0.8
+    alterparam p5=1.0
+    alterparam p6=0.9
+    alterparam p7=0.75
+    alterparam p8=1.15
   end
   reset
   save v(supply) i(v_supply) v(xfix.ctrl) i(v.xfix.v_ctrl_meter)
-  tran 0.1n 81n
+  tran 0.1n 101n
 
   * a failed measurement keeps its old value, so each starts from a value that fails the row
   let supply_pre = 1
@@ -78,10 +104,10 @@ foreach pattern 1 2 3
   let ctrl_eval = -1
   let supply_power = -v(supply) * i(v_supply)
   let ctrl_power = v(xfix.ctrl) * i(v.xfix.v_ctrl_meter)
-  meas tran supply_pre integ supply_power from=40n to=50.05n
-  meas tran supply_eval integ supply_power from=50.05n to=80n
-  meas tran ctrl_pre integ ctrl_power from=40n to=50.05n
-  meas tran ctrl_eval integ ctrl_power from=50.05n to=80n
+  meas tran supply_pre integ supply_power from=60n to=70.05n
+  meas tran supply_eval integ supply_power from=70.05n to=100n
+  meas tran ctrl_pre integ ctrl_power from=60n to=70.05n
+  meas tran ctrl_eval integ ctrl_power from=70.05n to=100n
   let precharge_pj = (supply_pre + ctrl_pre) * 1e12
   let evaluation_pj = (supply_eval + ctrl_eval) * 1e12
   let total_pj = precharge_pj + evaluation_pj

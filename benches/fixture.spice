@@ -7,6 +7,7 @@
 + ctrl_source test_source
 + force_source0 force_source1 force_source2 force_source3 force_source4 force_source5 force_source6 force_source7 force_source8
 + flag_max flag_min
++ params: north_loads=8
 
 * tile supply
 r_supply      supply vdd 1
@@ -64,9 +65,11 @@ r_pixel8     pixel_source8 line8 20k
 c_line8      line8 vss 10f
 
 * the eight other front ends on each line, as in the array
+* A border line in the array carries dummy front ends up to nine, which
+* north_loads can leave out to show why they are needed.
 x_load_control load_supply vss ctrl test load_precharge_n load_evaluate control
 x_load0      load_supply vss line0 load_precharge_n load_evaluate vss load_arrival0 frontend m=8
-x_load1      load_supply vss line1 load_precharge_n load_evaluate vss load_arrival1 frontend m=8
+x_load1      load_supply vss line1 load_precharge_n load_evaluate vss load_arrival1 frontend m={north_loads}
 x_load2      load_supply vss line2 load_precharge_n load_evaluate vss load_arrival2 frontend m=8
 x_load3      load_supply vss line3 load_precharge_n load_evaluate vss load_arrival3 frontend m=8
 x_load4      load_supply vss line4 load_precharge_n load_evaluate vss load_arrival4 frontend m=8

@@ -24,7 +24,8 @@ CONFIRM = 0.0005            # V, confirmation runs either side of a flip
 # Cycle timing (ns)
 # ----------------------------------------------------------------------------
 
-CTRL_RISE = 10.0
+RAMP = 10.0
+CTRL_RISE = 30.0
 CTRL_EDGE = 0.1
 EVALUATE = 15.0
 READ_BEFORE_FALL = 1.0
@@ -62,9 +63,9 @@ def deck(header, netlist, vdd, centres):
         f".include {ROOT}/cells/tile.spice",
         f".include {ROOT}/cells/centre.spice",
         "",
-        "v_supply  supply        0 {vdd}",
-        "v_load    load_supply   0 {vdd}",
-        "v_driver  driver_supply 0 {vdd}",
+        f"v_supply  supply        0 pwl(0 0 {RAMP}n {{vdd}})",
+        f"v_load    load_supply   0 pwl(0 0 {RAMP}n {{vdd}})",
+        f"v_driver  driver_supply 0 pwl(0 0 {RAMP}n {{vdd}})",
         f"v_ctrl    ctrl_source   0 pwl(0 0 {CTRL_RISE}n 0 {CTRL_RISE + CTRL_EDGE}n {{vdd}} "
         f"{CTRL_FALL}n {{vdd}} {CTRL_FALL + CTRL_EDGE}n 0)",
         "v_test    test_source   0 0",

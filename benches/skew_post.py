@@ -5,14 +5,17 @@
 """Figures of the skew testbench.
 
 The deck writes skew_times.txt, one row per event with the VDD/2 crossing of
-every arrival net and detector output in ps from the event start. An event in
+every arrival net and detector output in ps from the event start, then the
+10 to 90 % rise time of each detector output. An event in
 which one neighbour leads every other by more than LEAD_PS times that
 position's single-input path through the OR tree, and one in which a neighbour
 trails every other by more than LEAD_PS times its path through the AND tree.
 Every other event is predicted from those single-input delays, and the spread
 is the largest distance, either way, between a detector output and its
 prediction. The bias is signed so that a positive value favours flagging the
-centre.
+centre. The edge mismatch of a detector is the largest difference between
+the rise time of its tree output in any event and that of its replica output
+in any event.
 """
 
 import math
@@ -20,7 +23,9 @@ import os
 import sys
 
 NEIGHBOURS = [f"a{position}" for position in range(1, 9)]
-COLUMNS = ["event", "a0"] + NEIGHBOURS + ["first", "centre_first", "last", "centre_last"]
+OUTPUTS = ["first", "centre_first", "last", "centre_last"]
+EDGES = [f"edge_{output}" for output in OUTPUTS]
+COLUMNS = ["event", "a0"] + NEIGHBOURS + OUTPUTS + EDGES
 LEAD_PS = 200.0
 
 
@@ -88,6 +93,12 @@ def spread(rows, pick, output, singles, earliest):
     return worst
 
 
+def edge_mismatch(rows, tree, replica):
+    trees = [row[f"edge_{tree}"] for row in rows]
+    replicas = [row[f"edge_{replica}"] for row in rows]
+    return max(max(trees) - min(replicas), max(replicas) - min(trees))
+
+
 def figures(rows):
     first_singles = single_delays(rows, leader, "first")
     last_singles = single_delays(rows, trailer, "last")
@@ -106,6 +117,8 @@ def figures(rows):
         "last_spread_ps": last_spread,
         "last_bias_ps": last_bias,
         "last_margin_ps": last_bias - last_spread,
+        "first_edge_mismatch_ps": edge_mismatch(rows, "first", "centre_first"),
+        "last_edge_mismatch_ps": edge_mismatch(rows, "last", "centre_last"),
     }, first_singles, last_singles
 
 

@@ -13,11 +13,11 @@ floating stack nodes and is not measured.
 
 import itertools
 
-PERIOD_PS = 2000
+PERIOD_PS = 2200
 CENTRE_PS = 100
-EARLY_PS = 500
-LATE_PS = 900
-FALL_PS = 1300
+EARLY_PS = 400
+LATE_PS = 800
+FALL_PS = 1500
 EDGE_PS = 50
 
 POSITIONS = range(1, 9)

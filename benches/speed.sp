@@ -60,7 +60,7 @@ xfix supply load_supply driver_supply 0
 .control
 set num_threads=1
 save v(xfix.ctrl_tile) v(flag_max) v(flag_min) v(xfix.xtile.xcentre.beaten_max) v(xfix.xtile.xcentre.beaten_min)
-tran 0.2n 2281n
+tran 0.5n 2281n
 
 let half = 0.5 * vdd_level
 let valid_ns = 0

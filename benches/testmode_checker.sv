@@ -102,7 +102,8 @@ module testmode_checker (
             sampled             <= 2'bxx;
             sampled_valid       <= 1'b0;
         end else begin
-            ctrl_before  <= ctrl;
+            // a ctrl pulse passed through outside test mode is no step
+            ctrl_before  <= ctrl && test;
             force_before <= tile_force;
 
             // step ends
@@ -150,8 +151,9 @@ module testmode_checker (
     end
 
     task automatic judge_step();
-        int   step;
-        logic ok;
+        int    step;
+        logic  ok;
+        string flags;
 
         step = step_of(phase_count, phase[0], phase[1], phase[2]);
         ok   = step >= 0 && sampled_valid && phases_regular && !forced_in_precharge
@@ -159,8 +161,11 @@ module testmode_checker (
                && !passed[step];
         if (ok)
             passed[step] <= 1'b1;
-        $display("testmode step %s at %t: flags %b, expected %b, precharge %0d cycles, %s",
-                 step_name(step), $time, sampled,
+        flags = "not sampled";
+        if (sampled_valid)
+            flags = $sformatf("%b", sampled);
+        $display("testmode step %s at %t: flags %s, expected %b, precharge %0d cycles, %s",
+                 step_name(step), $time, flags,
                  step >= 0 ? expected_flags(step) : 2'bxx, step_precharge,
                  ok ? "passed" : "FAILED");
         forced_in_precharge <= 1'b0;

@@ -8,93 +8,163 @@
 * ----------------------------------------------------------------------------
 * NAND4, arrivals 1 to 4
 * ----------------------------------------------------------------------------
+* A stack node is left at vss by every evaluation and then floats. Its clamp
+* pMOS, gated like the nMOS above it, holds it below a pMOS threshold while
+* that input is low, so leakage over a long precharge or the supply ramp
+* cannot charge it. No static path opens, because the nMOS above is off
+* whenever the clamp conducts. Dummies on the outer inputs give every input
+* two clamp gates.
 
 * pull-down, two legs in reversed order
-xmn_leg14_11   wait14       arrival1     fall14_11    vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg14_12   fall14_11    arrival2     fall14_12    vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg14_13   fall14_12    arrival3     fall14_13    vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg14_14   fall14_13    arrival4     vss          vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg14_21   wait14       arrival4     fall14_21    vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg14_22   fall14_21    arrival3     fall14_22    vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg14_23   fall14_22    arrival2     fall14_23    vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg14_24   fall14_23    arrival1     vss          vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
+xmn_leg14_11     wait14         arrival1       fall14_11      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg14_12     fall14_11      arrival2       fall14_12      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg14_13     fall14_12      arrival3       fall14_13      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg14_14     fall14_13      arrival4       vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg14_21     wait14         arrival4       fall14_21      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg14_22     fall14_21      arrival3       fall14_22      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg14_23     fall14_22      arrival2       fall14_23      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg14_24     fall14_23      arrival1       vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+
+* stack node clamps
+xmp_clamp14_11   vss            arrival1       fall14_11      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp14_12   vss            arrival2       fall14_12      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp14_13   vss            arrival3       fall14_13      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp14_21   vss            arrival4       fall14_21      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp14_22   vss            arrival3       fall14_22      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp14_23   vss            arrival2       fall14_23      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_dummy14_1    vss            arrival1       vss            vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; clamp gate load
+xmp_dummy14_2    vss            arrival4       vss            vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; clamp gate load
 
 * pull-up
-xmp_pull14_1   wait14       arrival1     vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; reset only
-xmp_pull14_2   wait14       arrival2     vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; reset only
-xmp_pull14_3   wait14       arrival3     vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; reset only
-xmp_pull14_4   wait14       arrival4     vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; reset only
+xmp_pull14_1     wait14         arrival1       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
+xmp_pull14_2     wait14         arrival2       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
+xmp_pull14_3     wait14         arrival3       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
+xmp_pull14_4     wait14         arrival4       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
 
 * ----------------------------------------------------------------------------
 * NAND4, arrivals 5 to 8
 * ----------------------------------------------------------------------------
 
 * pull-down, two legs in reversed order
-xmn_leg58_11   wait58       arrival5     fall58_11    vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg58_12   fall58_11    arrival6     fall58_12    vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg58_13   fall58_12    arrival7     fall58_13    vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg58_14   fall58_13    arrival8     vss          vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg58_21   wait58       arrival8     fall58_21    vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg58_22   fall58_21    arrival7     fall58_22    vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg58_23   fall58_22    arrival6     fall58_23    vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg58_24   fall58_23    arrival5     vss          vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
+xmn_leg58_11     wait58         arrival5       fall58_11      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg58_12     fall58_11      arrival6       fall58_12      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg58_13     fall58_12      arrival7       fall58_13      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg58_14     fall58_13      arrival8       vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg58_21     wait58         arrival8       fall58_21      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg58_22     fall58_21      arrival7       fall58_22      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg58_23     fall58_22      arrival6       fall58_23      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg58_24     fall58_23      arrival5       vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+
+* stack node clamps
+xmp_clamp58_11   vss            arrival5       fall58_11      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp58_12   vss            arrival6       fall58_12      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp58_13   vss            arrival7       fall58_13      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp58_21   vss            arrival8       fall58_21      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp58_22   vss            arrival7       fall58_22      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp58_23   vss            arrival6       fall58_23      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_dummy58_1    vss            arrival5       vss            vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; clamp gate load
+xmp_dummy58_2    vss            arrival8       vss            vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; clamp gate load
 
 * pull-up
-xmp_pull58_1   wait58       arrival5     vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; reset only
-xmp_pull58_2   wait58       arrival6     vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; reset only
-xmp_pull58_3   wait58       arrival7     vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; reset only
-xmp_pull58_4   wait58       arrival8     vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; reset only
+xmp_pull58_1     wait58         arrival5       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
+xmp_pull58_2     wait58         arrival6       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
+xmp_pull58_3     wait58         arrival7       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
+xmp_pull58_4     wait58         arrival8       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
 
 * ----------------------------------------------------------------------------
 * NAND4, replica, centre only
 * ----------------------------------------------------------------------------
 
 * pull-down, two legs in reversed order
-xmn_leg0_11    wait0        centre       fall0_11     vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg0_12    fall0_11     vdd          fall0_12     vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg0_13    fall0_12     vdd          fall0_13     vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg0_14    fall0_13     vdd          vss          vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg0_21    wait0        vdd          fall0_21     vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg0_22    fall0_21     vdd          fall0_22     vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg0_23    fall0_22     vdd          fall0_23     vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
-xmn_leg0_24    fall0_23     centre       vss          vss  sg13_lv_nmos w=1u    l=0.13u ; edge drive against input load
+xmn_leg0_11      wait0          centre         fall0_11       vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+xmn_leg0_12      fall0_11       vdd            fall0_12       vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
+xmn_leg0_13      fall0_12       vdd            fall0_13       vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
+xmn_leg0_14      fall0_13       vdd            vss            vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
+xmn_leg0_21      wait0          vdd            fall0_21       vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
+xmn_leg0_22      fall0_21       vdd            fall0_22       vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
+xmn_leg0_23      fall0_22       vdd            fall0_23       vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
+xmn_leg0_24      fall0_23       centre         vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
+
+* stack node clamps
+xmp_clamp0_11    vss            centre         fall0_11       vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp0_12    vss            vdd            fall0_12       vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp0_13    vss            vdd            fall0_13       vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp0_21    vss            vdd            fall0_21       vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp0_22    vss            vdd            fall0_22       vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_clamp0_23    vss            vdd            fall0_23       vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
+xmp_dummy0_1     vss            centre         vss            vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; clamp gate load
+xmp_dummy0_2     vss            vdd            vss            vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; clamp gate load
 
 * pull-up
-xmp_pull0_1    wait0        centre       vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; reset only
-xmp_pull0_2    wait0        vdd          vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; reset only
-xmp_pull0_3    wait0        vdd          vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; reset only
-xmp_pull0_4    wait0        vdd          vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; reset only
+xmp_pull0_1      wait0          centre         vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
+xmp_pull0_2      wait0          vdd            vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
+xmp_pull0_3      wait0          vdd            vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
+xmp_pull0_4      wait0          vdd            vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
 
 * ----------------------------------------------------------------------------
 * NOR2, tree
 * ----------------------------------------------------------------------------
+* The series node of each leg is left at vdd by every evaluation. Its clamp
+* nMOS, gated like the pMOS nearer the output, holds it above vdd less an nMOS
+* threshold for the same reason as the stack nodes.
 
 * pull-up, two legs in reversed order
-xmp_tree_1a    last         wait14       rise_tree_1  vdd  sg13_lv_pmos w=2u    l=0.13u ; edge drive
-xmp_tree_1b    rise_tree_1  wait58       vdd          vdd  sg13_lv_pmos w=2u    l=0.13u ; edge drive
-xmp_tree_2b    last         wait58       rise_tree_2  vdd  sg13_lv_pmos w=2u    l=0.13u ; edge drive
-xmp_tree_2a    rise_tree_2  wait14       vdd          vdd  sg13_lv_pmos w=2u    l=0.13u ; edge drive
+xmp_tree_1a      all            wait14         rise_tree_1    vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
+xmp_tree_1b      rise_tree_1    wait58         vdd            vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
+xmp_tree_2b      all            wait58         rise_tree_2    vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
+xmp_tree_2a      rise_tree_2    wait14         vdd            vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
+
+* series node clamps
+xmn_clamp_tree_1 vdd            wait14         rise_tree_1    vss  sg13_lv_nmos w=0.15u  l=0.13u  ; smallest device
+xmn_clamp_tree_2 vdd            wait58         rise_tree_2    vss  sg13_lv_nmos w=0.15u  l=0.13u  ; smallest device
 
 * pull-down
-xmn_tree_a     last         wait14       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u ; reset only
-xmn_tree_b     last         wait58       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u ; reset only
+xmn_tree_a       all            wait14         vss            vss  sg13_lv_nmos w=0.3u   l=0.13u  ; reset only
+xmn_tree_b       all            wait58         vss            vss  sg13_lv_nmos w=0.3u   l=0.13u  ; reset only
 
 * ----------------------------------------------------------------------------
 * NOR2, replica
 * ----------------------------------------------------------------------------
-* The two devices on the tied input are 0.3u wide against 2u in the tree.
-* They load nothing, so wait0 switches as wait14 does, and the replica
-* edge trails every neighbour path by more than the trees' data-dependent
-* spread. A near tie then flags the centre.
 
 * pull-up, two legs in reversed order
-xmp_replica_1a centre_last  wait0        rise_replica_1 vdd  sg13_lv_pmos w=2u    l=0.13u ; edge drive
-xmp_replica_1b rise_replica_1 vss          vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u ; bias toward the centre
-xmp_replica_2b centre_last  vss          rise_replica_2 vdd  sg13_lv_pmos w=0.3u  l=0.13u ; bias toward the centre
-xmp_replica_2a rise_replica_2 wait0        vdd          vdd  sg13_lv_pmos w=2u    l=0.13u ; edge drive
+xmp_replica_1a   all0           wait0          rise_replica_1 vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
+xmp_replica_1b   rise_replica_1 vss            vdd            vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
+xmp_replica_2b   all0           vss            rise_replica_2 vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
+xmp_replica_2a   rise_replica_2 wait0          vdd            vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
+
+* series node clamps
+xmn_clamp_replica_1 vdd            wait0          rise_replica_1 vss  sg13_lv_nmos w=0.15u  l=0.13u  ; smallest device
+xmn_clamp_replica_2 vdd            vss            rise_replica_2 vss  sg13_lv_nmos w=0.15u  l=0.13u  ; smallest device
 
 * pull-down
-xmn_replica_a  centre_last  wait0        vss          vss  sg13_lv_nmos w=0.3u  l=0.13u ; reset only
-xmn_replica_b  centre_last  vss          vss          vss  sg13_lv_nmos w=0.3u  l=0.13u ; reset only
+xmn_replica_a    all0           wait0          vss            vss  sg13_lv_nmos w=0.3u   l=0.13u  ; reset only
+xmn_replica_b    all0           vss            vss            vss  sg13_lv_nmos w=0.3u   l=0.13u  ; reset only
+
+* ----------------------------------------------------------------------------
+* Output buffers, identical for tree and replica
+* ----------------------------------------------------------------------------
+* Every mutex request gets the same edge whatever the number of inputs
+* switching, so the mutex decides at the crossing-time difference.
+
+* last
+xmp_buf_tree     ready_tree     all            vdd            vdd  sg13_lv_pmos w=1.5u   l=0.13u  ; fanout about 3
+xmn_buf_tree     ready_tree     all            vss            vss  sg13_lv_nmos w=1.5u   l=0.13u  ; fanout about 3
+xmp_out_tree     last           ready_tree     vdd            vdd  sg13_lv_pmos w=3u     l=0.13u  ; mutex request and 2 fF
+xmn_out_tree     last           ready_tree     vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; mutex request and 2 fF
+
+* centre_last
+xmp_buf_replica  ready_replica  all0           vdd            vdd  sg13_lv_pmos w=1.5u   l=0.13u  ; fanout about 3
+xmn_buf_replica  ready_replica  all0           vss            vss  sg13_lv_nmos w=1.5u   l=0.13u  ; fanout about 3
+xmp_out_replica  centre_last    ready_replica  vdd            vdd  sg13_lv_pmos w=3u     l=0.13u  ; mutex request and 2 fF
+xmn_out_replica  centre_last    ready_replica  vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; mutex request and 2 fF
+
+* estimated wire loads
+c_wait14         wait14         vss 2f
+c_wait58         wait58         vss 2f
+c_wait0          wait0          vss 2f
+c_all            all            vss 2f
+c_all0           all0           vss 2f
+c_ready_tree     ready_tree     vss 2f
+c_ready_replica  ready_replica  vss 2f
 
 .ends last_arrival

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
-from skew_post import COLUMNS, figures, read_times  # noqa: E402
+from skew_post import COLUMNS, edge_mismatch, figures, read_times  # noqa: E402
 
 OR_SINGLE = {position: 150.0 + position % 2 for position in range(1, 9)}
 AND_SINGLE = {position: 90.0 + 5.0 * (position % 2) for position in range(1, 9)}
@@ -18,7 +18,8 @@ AND_SINGLE = {position: 90.0 + 5.0 * (position % 2) for position in range(1, 9)}
 
 def row(times, first, last, centre_first=240.0, centre_last=205.0, event=1):
     values = {"event": event, "a0": 100.0, "first": first, "centre_first": centre_first,
-              "last": last, "centre_last": centre_last}
+              "last": last, "centre_last": centre_last, "edge_first": 20.0,
+              "edge_centre_first": 20.5, "edge_last": 18.0, "edge_centre_last": 18.0}
     values.update({f"a{position}": time for position, time in times.items()})
     return values
 
@@ -65,6 +66,34 @@ class KnownAnswer(unittest.TestCase):
         _, first_singles, last_singles = figures(schedule())
         self.assertEqual(first_singles, OR_SINGLE)
         self.assertEqual(last_singles, AND_SINGLE)
+
+
+class EdgeMismatch(unittest.TestCase):
+    def test_known_answer(self):
+        rows = schedule()
+        rows[3]["edge_first"] = 22.0
+        rows[7]["edge_centre_last"] = 17.0
+        results, _, _ = figures(rows)
+        self.assertAlmostEqual(results["first_edge_mismatch_ps"], 22.0 - 20.5, places=6)
+        self.assertAlmostEqual(results["last_edge_mismatch_ps"], 18.0 - 17.0, places=6)
+
+    def test_largest_difference_either_way_and_order(self):
+        rows = schedule()
+        rows[2]["edge_first"] = 19.0
+        rows[9]["edge_centre_first"] = 23.5
+        for ordered in (rows, rows[::-1]):
+            self.assertAlmostEqual(edge_mismatch(ordered, "first", "centre_first"), 23.5 - 19.0, places=6)
+        rows = schedule()
+        rows[2]["edge_first"] = 25.0
+        rows[9]["edge_centre_first"] = 19.5
+        for ordered in (rows, rows[::-1]):
+            self.assertAlmostEqual(edge_mismatch(ordered, "first", "centre_first"), 25.0 - 19.5, places=6)
+
+    def test_tree_against_replica_only(self):
+        rows = schedule()
+        rows[4]["edge_first"] = 30.0
+        rows[5]["edge_first"] = 10.0
+        self.assertAlmostEqual(edge_mismatch(rows, "first", "centre_first"), 20.5 - 10.0, places=6)
 
 
 class Worst(unittest.TestCase):
@@ -130,6 +159,17 @@ class BadInput(unittest.TestCase):
         rows[3]["last"] = -1
         with self.assertRaises(ValueError):
             read_times(self.write(self.table(rows)))
+
+    def test_failed_edge_raises(self):
+        rows = schedule()
+        rows[5]["edge_centre_last"] = -1
+        with self.assertRaises(ValueError):
+            read_times(self.write(self.table(rows)))
+
+    def test_missing_edge_column_raises(self):
+        text = self.table(schedule()).replace(" edge_centre_last", "", 1)
+        with self.assertRaises(ValueError):
+            read_times(self.write(text))
 
     def test_garbled_value_raises(self):
         text = self.table(schedule()).replace("650.0", "6S0.0", 1)

@@ -1,0 +1,125 @@
+===================
+MONARC design notes
+===================
+
+Each note is a design failure met while the first cut was built, with its
+cause and fix. Figures marked *branch alone* come from scratch decks of one
+``frontend`` with ideal precharge and evaluate drives, an ideal pixel source
+and a two-gate load, at the corner named. Those decks are not kept in the
+project. Every other figure names its bench.
+
+1 Front end
+===========
+
+1.1 Slow arrival edge from a plain threshold inverter
+-----------------------------------------------------
+
+The plan's threshold inverter (L 1 um) with two buffers gave an arrival edge
+of 110 to 160 ps (10 to 90 %) at typical, branch alone. The node falls at
+only 0.03 to 0.12 V/ns at the trip point, and the long-channel inverter
+cannot slew its output faster than its crowbar current allows. Upsizing the
+buffers did not help because the input of the first buffer stayed slow.
+
+Fix: the threshold stage was made regenerative. A foot nMOS under the
+threshold nMOS and a pMOS pull-up on ``sense``, both gated by ``sharp``,
+latch the stage as soon as the first buffer starts to switch. The first
+buffer is a NAND with ``precharge_n`` so that the latch resets during
+precharge. The edge then stopped at 70 to 80 ps, set by the fanout of the
+last two stages, so two more inverters were added (four buffers in all, the
+plan had two). The arrival edge is now 40 ps at typical, branch alone, and
+51.6 ps in the tree fixture of the ``skew`` bench.
+
+1.2 Branch mismatch dominated by the evaluate switch and the inverter
+---------------------------------------------------------------------
+
+The first sizes gave a branch sigma of 10 mV at 1.2 V (12 samples, branch
+alone, typical). Switching off mismatch device group by device group showed
+the 1 um evaluate switch (6.3 mV) and the 1 um by 1 um threshold inverter
+(5.4 mV) as the largest terms, then the first buffer (2.8 mV) and the pixel
+device (2.6 mV).
+
+At 1.2 V the pixel device works mostly in its linear region, where the node
+decays nearly exponentially. A trip point error then maps to the pixel with a
+gain near 2 wherever the trip sits, so trip matching needs gate area that
+the node capacitance and the energy row cannot afford.
+
+Fix: a 3 um evaluate switch, a 2 um by 3 um threshold nMOS, and a weak
+threshold pMOS (0.4 um by 1.5 um), which also holds down the crowbar current.
+The branch sigma is about 4.2 mV (24 samples, branch alone, typical),
+against the plan's 2.5 mV budget. The decision offset rows are judged by the
+``offset`` bench.
+
+1.3 The slow corner is slowest hot and at high supply
+-----------------------------------------------------
+
+With 4 x 0.9 um by 2 um pixel segments the 0.7 V discharge took 28.6 ns at ss,
+1.32 V, 85 C, branch alone, against a 23 ns budget, although it took only
+18.7 ns at the slow corner of the limits. This is the case of design review
+R4. Fix: 1.25 um segments and a smaller node; ``sizing/frontend.py`` gives
+19.7 ns there for the current sizes.
+
+1.4 Energy over the limit
+-------------------------
+
+The first whole-tile ``energy`` run gave 3.18 pJ at typical, 1.88 pJ of it in
+precharge. The threshold nMOS gate is most of the node capacitance, and the
+weak pull-up still lets some crowbar current flow before the trip. Fix: the
+cap_cmim went from 4 um to 3 um square, the evaluate switch from 4 um to 3 um
+and the threshold pMOS from 0.5 um by 1 um to 0.4 um by 1.5 um, with the
+pixel segments narrowed to 1.25 um to keep the discharge time. The ``energy``
+bench then gave 2.90 pJ (1.70 pJ precharge, 1.20 pJ evaluation, all pixels
+at 0.7 V). The plan's 2.4 pJ budget is not met.
+
+1.5 The pixel line is kicked at release
+---------------------------------------
+
+At release the drain of the pixel device jumps from 0 V to about 0.8 V. The
+top segment's gate-drain capacitance couples that step onto the pixel line,
+and nine front ends lift a 20 kohm line by about 116 mV within 3 ns (branch
+with eight loads on its line, typical). As the node then falls the coupling
+reverses, and a faster branch pulls its own gate down more. The time
+sensitivity at 1.2 V drops from 4.5 ps per mV with a stiff source to 2.5 ps
+per mV behind 20 kohm. The plan's claim that a drain-side switch draws almost
+no charge from the line does not hold. No fix is in the first cut. The
+settling and border cases of the design review follow from the same charge.
+
+2 Simulation
+============
+
+2.1 Time step and crossing times
+--------------------------------
+
+With ngspice's default truncation tolerance a 0.2 ns step cap moved the
+1.2 V arrival of one branch by 12 ps for a 2 mV step, against 9 ps with 5 ps
+steps. The error is systematic per run, so it does not cancel between two
+runs. Fix: ``trtol=1`` in the configuration's options, which gave 9 ps at
+0.2 ns (1.5 s instead of 26 s for the same run).
+
+2.2 One parameter for each alterparam
+-------------------------------------
+
+The first ``step`` and ``energy`` decks changed all nine pixel parameters in
+one ``alterparam`` line. ngspice took only the first, so the neighbours stayed
+at 0.7 V and the ``step`` bench reported two wrong flags at every point.
+Fix: one ``alterparam`` line for each parameter.
+
+2.3 Operating point of the latches
+----------------------------------
+
+In 13 of the first 80 ``offset`` samples (most of them at slow) the operating
+point failed to converge, and the transient stopped with "timestep too small"
+at the tile supply. The ``step`` bench failed the same way at typical, 85 C
+and 1.32 V. The tile holds regenerative latches in every front end and in
+both mutexes, and gmin and source stepping did not settle them. Fix: the
+``offset``, ``step`` and ``energy`` decks ramp their supplies from zero with
+ctrl low, as the ``function`` bench always did.
+
+2.4 Pixel line held below its source
+------------------------------------
+
+With the pixel at 1.2 V the settled line sits 0.86 mV below its source, at
+any settling time (line with nine front ends, typical, scratch deck). The
+gate leakage of nine pixel devices (about 43 nA) flows through the 20 kohm
+driver. It is the same for every line at the same level, so it moves no
+decision, but a settling check must compare the line with its own settled
+value. The ``setup`` bench does.

@@ -1,0 +1,134 @@
+=====================
+MONARC design review
+=====================
+
+1 Scope
+=======
+
+The architecture was reviewed before any circuit was drawn. The reviewers
+worked concrete cases through it by hand and reported only faults that they
+could show with a failing case. A second review of the same plan added the
+two pixel-line cases of section 3. The tables below keep each case, its
+severity, the fix taken, and the run that covers it now. A run named here is
+a ``signoff sim signoff/monarc.toml BENCH`` or a ``signoff run`` of the
+schematic unless the row says otherwise.
+
+2 First review
+==============
+
+The first review found the following cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Slow arrival edges (1 to 3 V/ns) and several inputs switching together
+       shift the NOR4 and NAND4 switching point, so ``first`` beats the
+       centre's replica by 30 to 90 ps at 1.2 V.
+     - serious
+     - Arrival driver with a regenerative threshold stage and a four-inverter
+       buffer (40 ps edge at typical), stacks as two legs in reversed order,
+       current-limited tree stages, replica copied gate for gate.
+     - ``skew`` bench at every corner; ``resolution`` and ``step`` rows.
+       The 5 ps spread budget is not met (section 5 of the design notes).
+   * - R2
+     - An unsigned skew budget lets the centre path lag and drops the
+       model's hit rates below 97 and 95 %.
+     - serious
+     - Signed replica bias toward the centre, larger than the spread.
+     - ``skew`` bench (bias and margin rows). The model rows and the
+       ``replay`` bench are not built yet and stand in ``signoff/pending``.
+   * - R3
+     - A source-side evaluate switch empties the pixel channel during
+       precharge, and its refill through nine front ends on a 20 kohm line
+       slows the 0.705 V release past 30 ns.
+     - serious
+     - Evaluate switch on the drain side, pixel source on vss, nine front
+       ends on every bench line, input charge stated in the datasheet.
+     - ``speed`` bench after 10 ns and 1 us precharges, ``function`` bench.
+   * - R4
+     - The slowest discharge is at ss with 1.32 V and 85 C, not at the
+       slow corner of the limits.
+     - serious
+     - ``step`` and ``valid_time`` rows run at both supplies and both
+       temperatures at every process corner; the discharge is sized there.
+     - ``speed`` and ``step`` benches at their twelve points;
+       ``sizing/frontend.py`` evaluates the ss 1.32 V 85 C case.
+   * - R5
+     - Arrival-net load moves the arrival time by 20 to 50 ps per fF with
+       slow edges.
+     - serious
+     - Sharp arrival drivers (1.4 ps per fF measured by the ``skew`` work),
+       equal gate load on all nine arrival nets, 5 fF estimated on each.
+     - Not covered by a run yet: the 1 fF perturbation run and the
+       extracted centre cell wait for the layout.
+   * - R6
+     - A bisection search passes a stuck flag as zero sigma and costs more
+       CPU time than CI has.
+     - serious
+     - Flip points from the mutex input times of two transients, confirmed
+       0.5 mV either side; an unbracketed or unconfirmed run fails.
+     - Unit tests in ``tests/unit/test_flip_point.py``; ``offset`` bench.
+   * - R7
+     - Channel charge and the threshold inverter's gate push the energy to
+       2.9 to 3.1 pJ.
+     - serious
+     - Drain-side switch; the threshold gate counted in the node; a smaller
+       cap_cmim.
+     - ``energy`` row with its precharge and evaluation shares in the log.
+   * - R8
+     - The model has no test mode, so the logic bench cannot see a step
+       order fault.
+     - moderate
+     - The model takes ``test`` and ``force0..8``.
+     - Not built yet: the model and ``logic`` bench stand in
+       ``signoff/pending``.
+   * - R9
+     - The kit's fixed 4 nm width and 2 nm length errors were left out of
+       the mismatch budget.
+     - moderate
+     - Counted in ``sizing/frontend.py``; the pixel device is four series
+       segments, each its own instance.
+     - ``offset`` rows at typical and slow.
+
+3 Second review
+===============
+
+The second review added two cases on the pixel lines. Both held for the
+plan and were shown on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Nine front ends load each pixel line. Behind 20 kohm the line settles
+       with a time constant near 25 ns, and no pixel setup time was given,
+       so a centre stepped from 0.7 to 1.2 V 10 ns before release is still
+       far below its neighbours.
+     - serious
+     - A pixel setup time of 400 ns before release is specified for a
+       20 kohm driver. The ``function``, ``resolution`` and ``step`` benches
+       change the pixels exactly that long before each release.
+     - ``setup`` bench: rows ``pixel_setup`` and ``pixel_settling``, and its
+       log shows the 10 ns case.
+   * - P2
+     - A border pixel line with six front ends instead of nine is lifted
+       differently at release, so a neighbour 5 mV above a 0.705 V centre
+       arrives late and ``flag_max`` is set.
+     - serious
+     - Every pixel line in the array must carry nine front ends. Lines at the
+       array border are made up with dummy front ends on the same ``ctrl``.
+     - ``border`` bench: row ``border_line``, and its log shows the six
+       front end case.
