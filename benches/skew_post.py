@@ -6,16 +6,15 @@
 
 The deck writes skew_times.txt, one row per event with the VDD/2 crossing of
 every arrival net and detector output in ps from the event start, then the
-10 to 90 % rise time of each detector output. An event in
-which one neighbour leads every other by more than LEAD_PS times that
-position's single-input path through the OR tree, and one in which a neighbour
-trails every other by more than LEAD_PS times its path through the AND tree.
-Every other event is predicted from those single-input delays, and the spread
-is the largest distance, either way, between a detector output and its
-prediction. The bias is signed so that a positive value favours flagging the
-centre. The edge mismatch of a detector is the largest difference between
-the rise time of its tree output in any event and that of its replica output
-in any event.
+10 to 90 % rise time of each detector output. An event in which one neighbour
+leads every other by more than LEAD_PS times that position's single-input
+path through the OR tree, and one in which a neighbour trails every other by
+more than LEAD_PS times its path through the AND tree. Every other event is
+predicted from those single-input delays, and the spread is the largest
+distance, either way, between a detector output and its prediction. The bias
+is signed so that a positive value favours flagging the centre. The edge
+mismatch of a detector is the largest difference between the rise time of its
+tree output in any event and that of its replica output in any event.
 """
 
 import math

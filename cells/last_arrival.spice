@@ -8,12 +8,6 @@
 * ----------------------------------------------------------------------------
 * NAND4, arrivals 1 to 4
 * ----------------------------------------------------------------------------
-* A stack node is left at vss by every evaluation and then floats. Its clamp
-* pMOS, gated like the nMOS above it, holds it below a pMOS threshold while
-* that input is low, so leakage over a long precharge or the supply ramp
-* cannot charge it. No static path opens, because the nMOS above is off
-* whenever the clamp conducts. Dummies on the outer inputs give every input
-* two clamp gates.
 
 * pull-down, two legs in reversed order
 xmn_leg14_11     wait14         arrival1       fall14_11      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
@@ -24,16 +18,6 @@ xmn_leg14_21     wait14         arrival4       fall14_21      vss  sg13_lv_nmos 
 xmn_leg14_22     fall14_21      arrival3       fall14_22      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
 xmn_leg14_23     fall14_22      arrival2       fall14_23      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
 xmn_leg14_24     fall14_23      arrival1       vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
-
-* stack node clamps
-xmp_clamp14_11   vss            arrival1       fall14_11      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp14_12   vss            arrival2       fall14_12      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp14_13   vss            arrival3       fall14_13      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp14_21   vss            arrival4       fall14_21      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp14_22   vss            arrival3       fall14_22      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp14_23   vss            arrival2       fall14_23      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_dummy14_1    vss            arrival1       vss            vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; clamp gate load
-xmp_dummy14_2    vss            arrival4       vss            vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; clamp gate load
 
 * pull-up
 xmp_pull14_1     wait14         arrival1       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
@@ -55,16 +39,6 @@ xmn_leg58_22     fall58_21      arrival7       fall58_22      vss  sg13_lv_nmos 
 xmn_leg58_23     fall58_22      arrival6       fall58_23      vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
 xmn_leg58_24     fall58_23      arrival5       vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
 
-* stack node clamps
-xmp_clamp58_11   vss            arrival5       fall58_11      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp58_12   vss            arrival6       fall58_12      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp58_13   vss            arrival7       fall58_13      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp58_21   vss            arrival8       fall58_21      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp58_22   vss            arrival7       fall58_22      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp58_23   vss            arrival6       fall58_23      vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_dummy58_1    vss            arrival5       vss            vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; clamp gate load
-xmp_dummy58_2    vss            arrival8       vss            vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; clamp gate load
-
 * pull-up
 xmp_pull58_1     wait58         arrival5       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
 xmp_pull58_2     wait58         arrival6       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
@@ -74,6 +48,10 @@ xmp_pull58_4     wait58         arrival8       vdd            vdd  sg13_lv_pmos 
 * ----------------------------------------------------------------------------
 * NAND4, replica, centre only
 * ----------------------------------------------------------------------------
+* The devices on the tied inputs are 0.55u wide against 1u in the tree. They
+* load no arrival net, and the replica trails every neighbour path by more
+* than the trees' data-dependent spread, so a near tie flags the centre. The
+* NOR2 and buffer behind it are exact copies of the tree's.
 
 * pull-down, two legs in reversed order
 xmn_leg0_11      wait0          centre         fall0_11       vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
@@ -85,16 +63,6 @@ xmn_leg0_22      fall0_21       vdd            fall0_22       vss  sg13_lv_nmos 
 xmn_leg0_23      fall0_22       vdd            fall0_23       vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
 xmn_leg0_24      fall0_23       centre         vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
 
-* stack node clamps
-xmp_clamp0_11    vss            centre         fall0_11       vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp0_12    vss            vdd            fall0_12       vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp0_13    vss            vdd            fall0_13       vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp0_21    vss            vdd            fall0_21       vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp0_22    vss            vdd            fall0_22       vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_clamp0_23    vss            vdd            fall0_23       vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; smallest device
-xmp_dummy0_1     vss            centre         vss            vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; clamp gate load
-xmp_dummy0_2     vss            vdd            vss            vdd  sg13_lv_pmos w=0.15u  l=0.13u  ; clamp gate load
-
 * pull-up
 xmp_pull0_1      wait0          centre         vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
 xmp_pull0_2      wait0          vdd            vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
@@ -104,19 +72,12 @@ xmp_pull0_4      wait0          vdd            vdd            vdd  sg13_lv_pmos 
 * ----------------------------------------------------------------------------
 * NOR2, tree
 * ----------------------------------------------------------------------------
-* The series node of each leg is left at vdd by every evaluation. Its clamp
-* nMOS, gated like the pMOS nearer the output, holds it above vdd less an nMOS
-* threshold for the same reason as the stack nodes.
 
 * pull-up, two legs in reversed order
 xmp_tree_1a      all            wait14         rise_tree_1    vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
 xmp_tree_1b      rise_tree_1    wait58         vdd            vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
 xmp_tree_2b      all            wait58         rise_tree_2    vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
 xmp_tree_2a      rise_tree_2    wait14         vdd            vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
-
-* series node clamps
-xmn_clamp_tree_1 vdd            wait14         rise_tree_1    vss  sg13_lv_nmos w=0.15u  l=0.13u  ; smallest device
-xmn_clamp_tree_2 vdd            wait58         rise_tree_2    vss  sg13_lv_nmos w=0.15u  l=0.13u  ; smallest device
 
 * pull-down
 xmn_tree_a       all            wait14         vss            vss  sg13_lv_nmos w=0.3u   l=0.13u  ; reset only
@@ -131,10 +92,6 @@ xmp_replica_1a   all0           wait0          rise_replica_1 vdd  sg13_lv_pmos 
 xmp_replica_1b   rise_replica_1 vss            vdd            vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
 xmp_replica_2b   all0           vss            rise_replica_2 vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
 xmp_replica_2a   rise_replica_2 wait0          vdd            vdd  sg13_lv_pmos w=2u     l=0.13u  ; edge drive
-
-* series node clamps
-xmn_clamp_replica_1 vdd            wait0          rise_replica_1 vss  sg13_lv_nmos w=0.15u  l=0.13u  ; smallest device
-xmn_clamp_replica_2 vdd            vss            rise_replica_2 vss  sg13_lv_nmos w=0.15u  l=0.13u  ; smallest device
 
 * pull-down
 xmn_replica_a    all0           wait0          vss            vss  sg13_lv_nmos w=0.3u   l=0.13u  ; reset only
