@@ -83,10 +83,90 @@ per mV behind 20 kohm. The plan's claim that a drain-side switch draws almost
 no charge from the line does not hold. No fix is in the first cut. The
 settling and border cases of the design review follow from the same charge.
 
-2 Simulation
+2 Detectors and arbiters
+========================
+
+2.1 Simultaneous inputs speed up a plain NOR4
+---------------------------------------------
+
+A plain NOR4 into NAND2 moved ``first`` by 33 ps between one input and
+several rising together, because k parallel pull-downs give k times the
+current (``skew`` bench, typical). Fix: one narrow always-on foot under each
+NOR4 pull-down and a pMOS head over the NAND2 pull-up cap the edge current.
+A foot of 0.5 um made ``first`` 43 ps late for inputs 20 to 50 ps apart,
+because each later input pushes charge back into the slowly falling output,
+so the foot is 1 um and the head 1.2 um.
+
+2.2 A foot under the NAND4 made the AND tree worse
+--------------------------------------------------
+
+The charge on the floating nodes of the four-high stacks must then drain
+through the foot, and the AND spread grew to 49 ps. Fix: plain stacks, two
+legs in reversed order. Resetting the stack nodes to vdd raised the spread
+to 55 ps, and clamps to vss changed nothing, so neither is used.
+
+2.3 Arbiter inputs with unequal edges
+-------------------------------------
+
+The first ``offset`` runs failed their 0.5 mV confirmations because the
+four mutex inputs had different edges (0.3 to 0.9 V in 43 ps on ``first``,
+34 ps on ``centre_first``, 25 ps on ``last`` and 60 ps on ``centre_last``),
+so the mutex decided 1.2 to 1.8 ps away from the difference of the VDD/2
+crossings. Fix: each of the four paths ends in the same two-inverter buffer
+and the replica bias sits in the first stage (a 2 um foot in the OR replica,
+0.55 um tied devices in the AND replica). The ``skew`` bench gives an edge
+mismatch of 1.98 ps (OR) and 0.40 ps (AND) at typical. Putting the AND bias
+in the NOR2 had left 3 to 7 ps of edge mismatch.
+
+2.4 Spread and bias over budget
+-------------------------------
+
+The OR tree still moves by up to 21 ps between one input and several rising
+together or staggered by 20 ps, against the plan's 5 ps, and the AND tree by
+12 ps. A later input pulls the output back through the NAND2 pull-up as it
+switches. The replica bias is set to keep a positive margin at every corner
+(OR 23.5 ps, AND 22.7 ps at typical, against the plan's 10 ps cap). With the
+tile's sensitivity near 3 ps per mV at 1.2 V, such a bias lets a centre up
+to about 8 mV below a lone brightest neighbour be flagged. A different OR
+structure is needed. The ``skew`` rows of the configuration stay unmet.
+
+2.5 First evaluation after power-up
+-----------------------------------
+
+From the operating point ``last`` is 17.9 ps late and ``centre_last`` 7.6 ps
+late at typical (``skew`` bench, event 0, not counted). The stack nodes are
+not the cause, since clamping them changed nothing. The benches that judge
+flags start from a supply ramp and a precharge of at least 20 ns.
+
+3 Test sequencer
+================
+
+3.1 ``force`` is a SystemVerilog keyword
+----------------------------------------
+
+The port is ``tile_force[8:0]`` in ``rtl/test_sequencer.sv``, with bit 0 for
+the centre. The bench's checker instance is ``step_checker`` because
+``checker`` is a keyword too.
+
+3.2 Precharge one clock long
+----------------------------
+
+The first sequencer raised ``ctrl`` one edge late, so every precharge took
+three clocks and the test 1430 ns. The phase constants were corrected to two
+clocks of precharge, and the test takes 1258 ns (``testmode`` bench, every
+corner).
+
+3.3 Icarus 13
+-------------
+
+``vvp`` crashes on a ``return`` inside a ``for`` loop of an automatic
+function, and rejects a conditional operator that mixes a string literal
+with ``$sformatf``. The checker avoids both.
+
+4 Simulation
 ============
 
-2.1 Time step and crossing times
+4.1 Time step and crossing times
 --------------------------------
 
 With ngspice's default truncation tolerance a 0.2 ns step cap moved the
@@ -95,7 +175,7 @@ steps. The error is systematic per run, so it does not cancel between two
 runs. Fix: ``trtol=1`` in the configuration's options, which gave 9 ps at
 0.2 ns (1.5 s instead of 26 s for the same run).
 
-2.2 One parameter for each alterparam
+4.2 One parameter for each alterparam
 -------------------------------------
 
 The first ``step`` and ``energy`` decks changed all nine pixel parameters in
@@ -103,7 +183,7 @@ one ``alterparam`` line. ngspice took only the first, so the neighbours stayed
 at 0.7 V and the ``step`` bench reported two wrong flags at every point.
 Fix: one ``alterparam`` line for each parameter.
 
-2.3 Operating point of the latches
+4.3 Operating point of the latches
 ----------------------------------
 
 In 13 of the first 80 ``offset`` samples (most of them at slow) the operating
@@ -114,7 +194,7 @@ both mutexes, and gmin and source stepping did not settle them. Fix: the
 ``offset``, ``step`` and ``energy`` decks ramp their supplies from zero with
 ctrl low, as the ``function`` bench always did.
 
-2.4 Pixel line held below its source
+4.4 Pixel line held below its source
 ------------------------------------
 
 With the pixel at 1.2 V the settled line sits 0.86 mV below its source, at
