@@ -124,6 +124,19 @@ def pwl(points):
     return f"pwl({body})"
 
 
+def fixture_instance():
+    """Idle force sources and the tile in its array fixture."""
+    return [f"v_force{k} force_source{k} 0 0" for k in range(9)] + [
+        "",
+        "xfix supply load_supply driver_supply 0",
+        "+ " + " ".join(f"pixel_source{k}" for k in range(9)),
+        "+ ctrl_source test_source",
+        "+ " + " ".join(f"force_source{k}" for k in range(9)),
+        "+ flag_max flag_min fixture",
+        "",
+    ]
+
+
 def write_deck(title, groups, path, step):
     """groups: list of (figure, patterns); one run through all of them."""
     patterns = [p for _, group in groups for p in group]
@@ -161,15 +174,8 @@ def write_deck(title, groups, path, step):
                        (change + 1.0, patterns[index][position])]
         lines.append(f"v_pixel{position} pixel_source{position} 0 {pwl(points)}")
     lines.append("")
-    lines += [f"v_force{k} force_source{k} 0 0" for k in range(9)]
+    lines += fixture_instance()
     lines += [
-        "",
-        "xfix supply load_supply driver_supply 0",
-        "+ " + " ".join(f"pixel_source{k}" for k in range(9)),
-        "+ ctrl_source test_source",
-        "+ " + " ".join(f"force_source{k}" for k in range(9)),
-        "+ flag_max flag_min fixture",
-        "",
         ".control",
         "set num_threads=1",
         "save v(flag_max) v(flag_min)",
@@ -222,18 +228,9 @@ def write_static_deck(title, groups, path, step):
              f"v_ctrl ctrl_source 0 pwl(0 0 {PRECHARGE_NS}n 0 {PRECHARGE_NS + EDGE}n {{vdd}})",
              "v_test test_source 0 0"]
     lines += [f"v_pixel{k} pixel_source{k} 0 {{p{k}}}" for k in range(9)]
-    lines += [f"v_force{k} force_source{k} 0 0" for k in range(9)]
-    lines += [
-        "",
-        "xfix supply load_supply driver_supply 0",
-        "+ " + " ".join(f"pixel_source{k}" for k in range(9)),
-        "+ ctrl_source test_source",
-        "+ " + " ".join(f"force_source{k}" for k in range(9)),
-        "+ flag_max flag_min fixture",
-        "",
-        ".control",
-        "set num_threads=1",
-    ]
+    lines.append("")
+    lines += fixture_instance()
+    lines += [".control", "set num_threads=1"]
     names = list(dict.fromkeys(name for name, _ in groups))
     for name in names:
         lines.append(f"set count_{name} = 0")

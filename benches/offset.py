@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import flip_point as fp  # noqa: E402
+from make_decks import fixture_instance  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" \
@@ -72,14 +73,8 @@ def deck(header, netlist, vdd, centres):
         f"v_pixel0  pixel_source0 0 {centres[0]}",
     ]
     lines += [f"v_pixel{k}  pixel_source{k} 0 {REFERENCE}" for k in range(1, 9)]
-    lines += [f"v_force{k}  force_source{k} 0 0" for k in range(9)]
+    lines += fixture_instance()
     lines += [
-        "xfix supply load_supply driver_supply 0",
-        "+ " + " ".join(f"pixel_source{k}" for k in range(9)),
-        "+ ctrl_source test_source",
-        "+ " + " ".join(f"force_source{k}" for k in range(9)),
-        "+ flag_max flag_min fixture",
-        "",
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({net})" for net in MUTEX_INPUTS.values()) + " v(flag_max) v(flag_min)",

@@ -31,11 +31,13 @@ xmn_go_p       go_2         precharge_n  vss          vss  sg13_lv_nmos w=1.5u  
 * ----------------------------------------------------------------------------
 * Output drivers
 * ----------------------------------------------------------------------------
-* Each output drives nine front-end gates of 1 um and 10 fF of wire.
+* Each output drives nine front ends (3 um of gate on evaluate, 2.5 um on
+* precharge_n) and 10 fF of wire. Only the order of the edges matters, since
+* all nine branches share them.
 
-xmp_pre        precharge_n  hold         vdd          vdd  sg13_lv_pmos w=4u    l=0.13u ; 30 fF edge
-xmn_pre        precharge_n  hold         vss          vss  sg13_lv_nmos w=2u    l=0.13u ; 30 fF edge
-xmp_eval       evaluate     go_n         vdd          vdd  sg13_lv_pmos w=4u    l=0.13u ; 30 fF edge
-xmn_eval       evaluate     go_n         vss          vss  sg13_lv_nmos w=2u    l=0.13u ; 30 fF edge
+xmp_pre        precharge_n  hold         vdd          vdd  sg13_lv_pmos w=4u    l=0.13u ; about 60 fF of load
+xmn_pre        precharge_n  hold         vss          vss  sg13_lv_nmos w=2u    l=0.13u ; about 60 fF of load
+xmp_eval       evaluate     go_n         vdd          vdd  sg13_lv_pmos w=4u    l=0.13u ; about 60 fF of load
+xmn_eval       evaluate     go_n         vss          vss  sg13_lv_nmos w=2u    l=0.13u ; about 60 fF of load
 
 .ends control

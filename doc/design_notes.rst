@@ -203,3 +203,41 @@ gate leakage of nine pixel devices (about 43 nA) flows through the 20 kohm
 driver. It is the same for every line at the same level, so it moves no
 decision, but a settling check must compare the line with its own settled
 value. The ``setup`` bench does.
+
+5 Open rows
+===========
+
+5.1 Decision offset at 1.2 V
+----------------------------
+
+The ``offset`` rows ask for a sigma of at most 5 mV over 40 samples at
+typical and slow. No run has given a figure yet, because the bench rightly
+fails a sample whose flip lies outside 20 mV or whose confirmation fails.
+The attempts so far are listed below.
+
+1. First cut, 80 samples of ``signoff run`` (tt and slow). 13 samples lost
+   their operating point (note 4.3), 14 had a flip beyond 20 mV and the rest
+   failed their confirmations (note 2.3). From the 53 and 46 samples whose
+   first two transients completed, the margin at equal pixels had a sigma of
+   25.7 ps (maximum) and 23.2 ps (minimum) with a sensitivity of 3.0 ps per
+   mV, about 8.7 and 7.7 mV.
+2. Matched arbiter edges (note 2.3), 6 samples at typical
+   (``signoff sim signoff/monarc.toml offset --corner tt --samples 6``).
+   Two samples passed (maximum +10.2 and -2.8 mV, minimum +7.5 and
+   -12.0 mV). One had its flip beyond 20 mV and three failed the minimum
+   confirmation.
+
+The branch alone at typical has a sigma of about 21 ps, 4.5 mV at its own
+4.7 ps per mV (24 samples). In the tile the time mismatch stays but the
+sensitivity halves (note 1.5), so the decision offset doubles. Moving the trip
+point from 0.16 V to 0.45 V, or adding 150 to 300 fF of cap_cmim on each
+pixel input, did not change it by more than 10 % (branch alone). The next
+attempt must remove the coupling of the drain swing onto the pixel line.
+
+5.2 Resolution at 1.2 V
+-----------------------
+
+``resolution.wrong_high`` is 4 at typical. With the centre at 1.197 V and
+its neighbours at 1.194 and 1.200 V both flags are set, because a 3 mV step
+is worth about 9 ps at the arbiters and both replica biases are above 20 ps
+(note 2.4). ``resolution.wrong_low`` is 0.
