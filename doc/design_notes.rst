@@ -240,4 +240,23 @@ attempt must remove the coupling of the drain swing onto the pixel line.
 ``resolution.wrong_high`` is 4 at typical. With the centre at 1.197 V and
 its neighbours at 1.194 and 1.200 V both flags are set, because a 3 mV step
 is worth about 9 ps at the arbiters and both replica biases are above 20 ps
-(note 2.4). ``resolution.wrong_low`` is 0.
+(note 2.4). ``resolution.wrong_low`` is 0. The bias can only come down with
+the spread, and the attempts on the trees are listed below, each with the
+``skew`` bench at typical (spread, bias and margin in ps, OR then AND).
+
+1. Current-limited NOR4 and NAND2, plain NAND4 stacks: 14.0, 18.1, 4.1 and
+   12.1, 23.8, 11.7. The arbiter inputs had unequal edges (note 2.3).
+2. Identical output buffers and the bias moved upstream: 21.3, 23.5, 2.2 and
+   12.0, 22.7, 10.7. The edges now match within 2 ps. This is the design
+   as it stands.
+3. Separate runs of one tree each (scratch, not kept). Without foot and head
+   eight simultaneous inputs came 51.7 ps early. A harder foot and head made
+   staggered inputs 53.7 ps late. A limiter above the NOR4 inputs removed the
+   late kicks of staggered inputs (within 2 ps) but left simultaneous inputs
+   up to 23.2 ps early, because its internal node idles at vdd less a
+   threshold and no static device can hold it low without current. Smaller
+   reset devices in the AND tree gave a spread of 10.25 ps but broke the
+   replica's reset at slow. None was kept.
+
+A static two-level tree trades the gain of simultaneous inputs against the
+kicks of staggered ones, and no sizing tried brings both under 5 ps.

@@ -27,7 +27,30 @@ The front end, both detectors and both mutexes form the centre cell
 neighbour front ends and the control block. The test sequencer is
 `rtl/test_sequencer.sv`.
 
-## 2 Results
+## 2 Operation
+
+An evaluation is one `ctrl` cycle. While `ctrl` is low every node is
+precharged; it must stay low for at least 10 ns. When `ctrl` rises each node
+discharges through its pixel device, and both flags are valid at most 30 ns
+later and stay valid until `ctrl` falls. `test` high keeps the evaluate
+switches off, so that only `force0..8` discharge the nodes. The supply is
+1.08 to 1.32 V, the temperature -20 to 85 C and the pixel inputs 0.7 to
+1.2 V.
+
+Two rules apply to the array around the tile. They are checked by benches of
+the project's own configuration.
+
+| Rule | Value | Bench |
+|---|---|---|
+| Pixel setup time before `ctrl` rises, 20 kohm driver, nine front ends per line | 400 ns | `setup` |
+| Front ends on every pixel line, border lines made up with dummy front ends on the same `ctrl` | 9 | `border` |
+
+Each pixel line carries nine front ends (about 1.3 pF with its 10 fF of
+wire), so a 20 kohm driver settles with a time constant near 25 ns. A line at
+the array border with only six front ends is lifted differently at release,
+which moved a 5 mV decision at 0.7 V by about 300 ps in the `border` bench.
+
+## 3 Results
 
 The figures below are from the schematic (no layout is drawn yet), with the
 kit's models, junctions computed by the kit and the estimated wire loads of
@@ -37,7 +60,7 @@ that is not met is listed in `signoff/pending` with its figure.
 
 RESULTS_TABLE
 
-## 3 Set-up and use
+## 4 Set-up and use
 
 The project needs the machine's EDA tools on PATH: ngspice, Icarus Verilog,
 Yosys, GNU make, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`,
@@ -57,7 +80,7 @@ the gm/ID and delay tables and `doc/sizing_tables.png`. The generated decks
 (`benches/function.sp`, `benches/resolution.sp`, `benches/step.sp`) are
 rebuilt by `make decks` from `benches/make_decks.py`.
 
-## 4 Files
+## 5 Files
 
 The circuits are in `cells/`, one block a file. The testbenches are plain
 ngspice decks in `benches/`, around the array fixture `benches/fixture.spice`.
