@@ -9,7 +9,7 @@ JOBS    ?=
 export TMPDIR := /tmp
 export PDK    := ihp-sg13g2
 
-.PHONY: all decks demo unit sizing signoff test clean
+.PHONY: all decks demo unit sizing discharge signoff test clean
 
 all: decks
 
@@ -36,6 +36,13 @@ sizing:
 	$(PYTHON) sizing/tables.py
 	$(PYTHON) sizing/frontend.py
 	$(PYTHON) sizing/plot.py
+
+# ----------------------------------------------------------------------------
+# Discharge time of one branch over supply and temperature at each process
+# ----------------------------------------------------------------------------
+
+discharge:
+	signoff sim $(CONFIG) discharge --corner tt,slow,fast --at vdd=1.08,1.32 --at temp=-20,85
 
 # ----------------------------------------------------------------------------
 # Tests

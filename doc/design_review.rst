@@ -32,11 +32,13 @@ The first review found the following cases.
        shift the NOR4 and NAND4 switching point, so ``first`` beats the
        centre's replica by 30 to 90 ps at 1.2 V.
      - serious
-     - Arrival driver with a regenerative threshold stage and a four-inverter
-       buffer (40 ps edge at typical), stacks as two legs in reversed order,
-       current-limited tree stages, replica copied gate for gate.
+     - Arrival driver with a regenerative threshold stage and four buffer
+       inverters (51.6 ps edge in the ``skew`` fixture at typical), stacks as
+       two legs in reversed order, current-limited tree stages, replicas
+       copied gate for gate, identical buffers on the four arbiter inputs.
      - ``skew`` bench at every corner; ``resolution`` and ``step`` rows.
-       The 5 ps spread budget is not met (section 5 of the design notes).
+       The 5 ps spread budget is not met and ``resolution_high`` fails
+       (notes 2.4 and 5.2 of the design notes).
    * - R2
      - An unsigned skew budget lets the centre path lag and drops the
        model's hit rates below 97 and 95 %.
@@ -64,8 +66,9 @@ The first review found the following cases.
      - Arrival-net load moves the arrival time by 20 to 50 ps per fF with
        slow edges.
      - serious
-     - Sharp arrival drivers (1.4 ps per fF measured by the ``skew`` work),
-       equal gate load on all nine arrival nets, 5 fF estimated on each.
+     - Sharp arrival drivers (1.4 ps per fF in a scratch deck of the
+       detectors, not kept), equal gate load on all nine arrival nets, 5 fF
+       estimated on each.
      - Not covered by a run yet: the 1 fF perturbation run and the
        extracted centre cell wait for the layout.
    * - R6
