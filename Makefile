@@ -9,7 +9,7 @@ JOBS    ?=
 export TMPDIR := /tmp
 export PDK    := ihp-sg13g2
 
-.PHONY: all decks demo unit sizing discharge signoff test clean
+.PHONY: all decks demo unit sizing discharge arrival-load signoff test clean
 
 all: decks
 
@@ -43,6 +43,14 @@ sizing:
 
 discharge:
 	signoff sim $(CONFIG) discharge --corner tt,slow,fast --at vdd=1.08,1.32 --at temp=-20,85
+
+# ----------------------------------------------------------------------------
+# Arbiter margins with 1 fF more on one arrival net
+# ----------------------------------------------------------------------------
+
+arrival-load:
+	signoff sim $(CONFIG) arrival_load --corner tt
+	@grep -h "^case" build/signoff/monarc.sim.arrival_load/spec/arrival_load/tt/run.log
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -61,7 +61,8 @@ The first review found the following cases.
      - ``step`` and ``valid_time`` rows run at both supplies and both
        temperatures at every process corner; the discharge is sized there.
      - ``speed`` and ``step`` benches at their twelve points;
-       ``sizing/frontend.py`` evaluates the ss 1.32 V 85 C case.
+       ``make discharge`` records the branch at every process, supply and
+       temperature extreme (16.6 ns at 0.7 V, ss, 1.32 V, 85 C).
    * - R5
      - Arrival-net load moves the arrival time by 20 to 50 ps per fF with
        slow edges.
@@ -69,8 +70,11 @@ The first review found the following cases.
      - Sharp arrival drivers (1.4 ps per fF in a scratch deck of the
        detectors, not kept), equal gate load on all nine arrival nets, 5 fF
        estimated on each.
-     - Not covered by a run yet: the 1 fF perturbation run and the
-       extracted centre cell wait for the layout.
+     - ``make arrival-load`` (typical, schematic): 1 fF more on a
+       neighbour's arrival net moves the arbiter margins by 0.13 and 0.20 ps
+       (0.04 and 0.07 mV at 2.96 ps per mV), on the centre's by 1.07 and
+       0.97 ps (0.36 and 0.33 mV). The runs on the extracted centre cell wait
+       for the layout.
    * - R6
      - A bisection search passes a stuck flag as zero sigma and costs more
        CPU time than CI has.
