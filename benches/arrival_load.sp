@@ -1,4 +1,7 @@
 * arrival load bench
+* ----------------------------------------------------------------------------
+* arrival_load.spArbiter margins with extra arrival-net load
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * Setup

@@ -1,4 +1,7 @@
 * border bench
+* ----------------------------------------------------------------------------
+* border.sp     Border pixel line with and without dummies
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * Setup

@@ -1,4 +1,7 @@
 * discharge bench
+* ----------------------------------------------------------------------------
+* discharge.sp  Branch discharge time on a loaded pixel line
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * Setup

@@ -1,4 +1,7 @@
 * energy bench
+* ----------------------------------------------------------------------------
+* energy.sp     Energy of one evaluation cycle
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * Setup

@@ -1,4 +1,7 @@
 * setup bench
+* ----------------------------------------------------------------------------
+* setup.sp      Pixel setup time before release
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * Setup

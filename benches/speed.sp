@@ -1,4 +1,7 @@
 * speed bench
+* ----------------------------------------------------------------------------
+* speed.sp      Flag valid time after release
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * Setup
