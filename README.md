@@ -72,11 +72,14 @@ Two commands do all the set-up on a fresh machine of this kind:
 
 ```
 make demo     # the tile evaluates the function patterns at typical and prints its flags
-bash .ci/run  # installs the Python packages, runs the unit tests and the whole sign-off
+make test     # the unit tests, then the whole sign-off, then signoff/pending
 ```
 
-`make test` is the test command that `.ci/run` calls. `make sizing` rebuilds
-the gm/ID and delay tables and `doc/sizing_tables.png`. The generated decks
+`.ci/run` checks the tools, installs the Python packages of
+`requirements.txt` and calls `make test`. `make sizing` rebuilds the gm/ID
+and delay tables and `doc/sizing_tables.png` (it needs matplotlib).
+`make discharge` and `make arrival-load` are the recorded sweeps of the
+design notes and the design review. The generated decks
 (`benches/function.sp`, `benches/resolution.sp`, `benches/step.sp`) are
 rebuilt by `make decks` from `benches/make_decks.py`.
 
