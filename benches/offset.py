@@ -26,9 +26,9 @@ CONFIRM = 0.0005            # V, confirmation runs either side of a flip
 # ----------------------------------------------------------------------------
 
 RAMP = 10.0
-CTRL_RISE = 30.0
+CTRL_RISE = 20.0
 CTRL_EDGE = 0.1
-EVALUATE = 15.0
+EVALUATE = 10.0
 READ_BEFORE_FALL = 1.0
 CTRL_FALL = CTRL_RISE + CTRL_EDGE + EVALUATE
 READ = CTRL_FALL - READ_BEFORE_FALL
