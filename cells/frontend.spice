@@ -8,23 +8,23 @@
 xmp_pre     node    precharge_n vdd     vdd sg13_lv_pmos w=1u   l=0.13u  ; 0.1 mV settling well inside 10 ns
 
 * node capacitor, bottom plate on vss
-xc_node     node    vss         cap_cmim w=3u l=3u                        ; 14 fF, the threshold gate adds about 80 fF
+xc_node     node    vss         cap_cmim w=2u l=2u                        ; 6 fF, the threshold gate adds about 75 fF
 
 * evaluate switch on the drain side
 xmn_eval    node    evaluate    drain   vss sg13_lv_nmos w=3u   l=0.13u  ; drop and its mismatch small against the pixel device
 
 * pixel device as four series segments
-xmn_pix1    drain   pixel       s1      vss sg13_lv_nmos w=1.25u l=2u    ; 10 um2 in all, segments average the fixed width error
-xmn_pix2    s1      pixel       s2      vss sg13_lv_nmos w=1.25u l=2u
-xmn_pix3    s2      pixel       s3      vss sg13_lv_nmos w=1.25u l=2u
-xmn_pix4    s3      pixel       vss     vss sg13_lv_nmos w=1.25u l=2u    ; W sets t(0.7 V) under 23 ns at ss, 1.32 V, 85 C
+xmn_pix1    drain   pixel       s1      vss sg13_lv_nmos w=1.1u l=2u     ; 8.8 um2 in all, segments average the fixed width error
+xmn_pix2    s1      pixel       s2      vss sg13_lv_nmos w=1.1u l=2u
+xmn_pix3    s2      pixel       s3      vss sg13_lv_nmos w=1.1u l=2u
+xmn_pix4    s3      pixel       vss     vss sg13_lv_nmos w=1.1u l=2u     ; W sets t(0.7 V) under 23 ns at ss, 1.32 V, 85 C
 
 * test pull-down
 xmn_test    node    force       vss     vss sg13_lv_nmos w=0.5u l=0.5u   ; trips the node within 3 ns, leaks under 1 pA
 
 * threshold inverter
 xmp_th      sense   node        vdd     vdd sg13_lv_pmos w=0.4u l=1.5u   ; weak, keeps crowbar low and the trip near 0.4 V
-xmn_th      sense   node        foot    vss sg13_lv_nmos w=2u   l=3u     ; 6 um2 for trip matching
+xmn_th      sense   node        foot    vss sg13_lv_nmos w=1.8u l=3u     ; 5.4 um2 for trip matching, its gate sets the node energy
 xmn_foot    foot    sharp       vss     vss sg13_lv_nmos w=1u   l=0.13u  ; opens after the trip, ends the crowbar
 xmp_latch   sense   sharp       vdd     vdd sg13_lv_pmos w=2u   l=0.13u  ; regenerative pull-up once sharp falls
 

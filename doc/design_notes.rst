@@ -55,8 +55,8 @@ against the plan's 2.5 mV budget. The decision offset rows are judged by the
 With 4 x 0.9 um by 2 um pixel segments the 0.7 V discharge took 28.6 ns at ss,
 1.32 V, 85 C, branch alone, against a 23 ns budget, although it took only
 18.7 ns at the slow corner of the limits. This is the case of design review
-R4. Fix: 1.25 um segments and a smaller node; ``sizing/frontend.py`` gives
-19.7 ns there for the current sizes.
+R4. Fix: narrower segments and a smaller node; ``make discharge`` gives
+16.6 ns there on a loaded pixel line (note 6.1).
 
 1.4 Energy over the limit
 -------------------------
@@ -68,7 +68,12 @@ cap_cmim went from 4 um to 3 um square, the evaluate switch from 4 um to 3 um
 and the threshold pMOS from 0.5 um by 1 um to 0.4 um by 1.5 um, with the
 pixel segments narrowed to 1.25 um to keep the discharge time. The ``energy``
 bench then gave 2.90 pJ (1.70 pJ precharge, 1.20 pJ evaluation, all pixels
-at 0.7 V). The plan's 2.4 pJ budget is not met.
+at 0.7 V). The identical arbiter input buffers of note 2.3 and the detectors'
+estimated wire loads took it to 3.11 pJ in the next ``signoff run``. The
+cap_cmim then went to 2 um square and the threshold nMOS to 1.8 um by 3 um,
+with 1.1 um pixel segments to keep the discharge time, and the ``energy``
+bench gave 2.92 pJ (1.63 pJ precharge, 1.28 pJ evaluation). The plan's
+2.4 pJ budget is not met, and the row's margin is 3 %.
 
 1.5 The pixel line is kicked at release
 ---------------------------------------
