@@ -5,7 +5,7 @@
 .subckt frontend vdd vss pixel precharge_n evaluate force arrival
 
 * precharge
-xmp_pre     node    precharge_n vdd     vdd sg13_lv_pmos w=1u   l=0.13u  ; 0.1 mV settling well inside 10 ns
+xmp_pre     node    precharge_n vdd     vdd sg13_lv_pmos w=1u   l=0.13u  ; node back at VDD within the 10 ns precharge
 
 * node capacitor, bottom plate on vss
 xc_node     node    vss         cap_cmim w=2u l=2u                        ; 6 fF, the threshold gate adds about 75 fF
@@ -20,10 +20,10 @@ xmn_pix3    s2      pixel       s3      vss sg13_lv_nmos w=1.1u l=2u
 xmn_pix4    s3      pixel       vss     vss sg13_lv_nmos w=1.1u l=2u     ; W sets t(0.7 V) under 23 ns at ss, 1.32 V, 85 C
 
 * test pull-down
-xmn_test    node    force       vss     vss sg13_lv_nmos w=0.5u l=0.5u   ; trips the node within 3 ns, leaks under 1 pA
+xmn_test    node    force       vss     vss sg13_lv_nmos w=0.5u l=0.5u   ; long L keeps the off leakage small
 
 * threshold inverter
-xmp_th      sense   node        vdd     vdd sg13_lv_pmos w=0.4u l=1.5u   ; weak, keeps crowbar low and the trip near 0.4 V
+xmp_th      sense   node        vdd     vdd sg13_lv_pmos w=0.4u l=1.5u   ; weak, keeps the crowbar low, trip near 0.2 V
 xmn_th      sense   node        foot    vss sg13_lv_nmos w=1.8u l=3u     ; 5.4 um2 for trip matching, its gate sets the node energy
 xmn_foot    foot    sharp       vss     vss sg13_lv_nmos w=1u   l=0.13u  ; opens after the trip, ends the crowbar
 xmp_latch   sense   sharp       vdd     vdd sg13_lv_pmos w=2u   l=0.13u  ; regenerative pull-up once sharp falls
@@ -39,7 +39,7 @@ xmp_b2      rising  sharp       vdd     vdd sg13_lv_pmos w=1.5u l=0.13u
 xmn_b2      rising  sharp       vss     vss sg13_lv_nmos w=0.75u l=0.13u
 xmp_b3      falling rising      vdd     vdd sg13_lv_pmos w=3u   l=0.13u
 xmn_b3      falling rising      vss     vss sg13_lv_nmos w=1.5u l=0.13u
-xmp_b4      arrival falling     vdd     vdd sg13_lv_pmos w=6u   l=0.13u  ; 40 ps edge into two tree inputs and 5 fF
+xmp_b4      arrival falling     vdd     vdd sg13_lv_pmos w=6u   l=0.13u  ; about 50 ps edge into the tree inputs and 5 fF
 xmn_b4      arrival falling     vss     vss sg13_lv_nmos w=3u   l=0.13u
 
 * estimated wire loads

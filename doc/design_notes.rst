@@ -43,9 +43,10 @@ decays nearly exponentially. A trip point error then maps to the pixel with a
 gain near 2 wherever the trip sits, so trip matching needs gate area that
 the node capacitance and the energy row cannot afford.
 
-Fix: a 3 um evaluate switch, a 2 um by 3 um threshold nMOS, and a weak
-threshold pMOS (0.4 um by 1.5 um), which also holds down the crowbar current.
-The branch sigma is about 4.2 mV (24 samples, branch alone, typical),
+Fix: a 3 um evaluate switch, a 2 um by 3 um threshold nMOS (1.8 um since
+note 1.4), and a weak threshold pMOS (0.4 um by 1.5 um), which also holds
+down the crowbar current. The branch sigma is about 4.5 mV (24 samples,
+branch alone, typical),
 against the plan's 2.5 mV budget. The decision offset rows are judged by the
 ``offset`` bench.
 
@@ -231,6 +232,11 @@ The attempts so far are listed below.
    Two samples passed (maximum +10.2 and -2.8 mV, minimum +7.5 and
    -12.0 mV). One had its flip beyond 20 mV and three failed the minimum
    confirmation.
+3. The same with the trimmed node of note 1.4, 80 samples of the final
+   ``signoff run``. 18 of 40 samples passed at typical and 7 of 40 at slow.
+   The flip points estimated from the first two transients, over the samples
+   within 20 mV, have a sigma of 8.0 mV (maximum, 36 samples) and 8.0 mV
+   (minimum, 32) at typical, and 10.8 and 9.2 mV at slow.
 
 The branch alone at typical has a sigma of about 21 ps, 4.5 mV at its own
 4.7 ps per mV (24 samples). In the tile the time mismatch stays but the

@@ -58,7 +58,42 @@ the cells. Each names the bench of `signoff/monarc.toml` that made it, run
 with `signoff run signoff/monarc.toml` unless the row says otherwise. A row
 that is not met is listed in `signoff/pending` with its figure.
 
-RESULTS_TABLE
+The figures of each row are given in the following table. Rows marked
+*open* stand in `signoff/pending`.
+
+| Row | Limit | First cut | Corners | Bench | Status |
+|---|---|---|---|---|---|
+| Wrong or unresolved flags over 12 patterns (`function_typ`, `function_corners`) | 0 | 0 | tt, slow, fast | `function` | met |
+| Wrong flags, 3 mV steps at 1.2 V (`resolution_high`) | 0 | 4 of 12 | tt | `resolution` | open |
+| Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 12 | tt | `resolution` | met |
+| Wrong flags, 10 mV step at 1.2 V (`step_high`) | 0 | 0 | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
+| Wrong flags, 5 mV step at 0.7 V (`step_low`) | 0 | 0 | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
+| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | no figure (8.0 mV tt, 10.8 mV slow from the flip estimates) | tt, slow, 40 samples each | `offset` | open |
+| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | no figure (8.0 mV tt, 9.2 mV slow from the flip estimates) | tt, slow, 40 samples each | `offset` | open |
+| Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 17.9 ns (ss, 1.32 V, 85 C) | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
+| Energy per evaluation (`energy`) | 3 pJ | 2.92 pJ (all pixels at 0.7 V) | tt | `energy` | met |
+| Test-mode steps passed (`test_steps`) | 18 | 18 | tt, slow, fast | `testmode` | met |
+| Pass pin after start (`test_time`) | 2000 ns | 1258 ns | tt, slow, fast | `testmode` | met |
+| Model rows, agreement, logic bench and reset, flow | | not built | | | open |
+| OR and AND tree spread (own rows) | 5 ps | 21.3 and 12.0 ps | tt | `skew` | open |
+| OR and AND replica bias (own rows) | 10 ps | 23.5 and 22.7 ps | tt | `skew` | open |
+| Replica bias less spread (own rows) | 2 ps tt, 0 elsewhere | 2.2 and 10.7 ps (tt), at least 2.0 ps elsewhere | tt, slow, fast | `skew` | met |
+| Arbiter input edge mismatch (own rows) | 2 ps | 1.98 and 0.40 ps | tt | `skew` | met |
+| Wrong flags with a 0.5 V centre step one setup time before release (own row) | 0 | 0 | tt, slow, fast | `setup` | met |
+| Pixel line error at release after 400 ns (own row) | 0.1 mV | below the simulator's 1 uV tolerance | tt, slow, fast | `setup` | met |
+| Wrong flags, 5 mV at 0.7 V with a border line made up to nine front ends (own row) | 0 | 0 | tt, slow, fast | `border` | met |
+
+The decision offset bench fails every sample whose flip point lies outside
+20 mV or whose 0.5 mV confirmation runs disagree, so its rows have no figure.
+The sigmas in brackets come from the flip points that the bench estimated
+from its first two transients, over the samples that stayed within 20 mV,
+and understate the spread.
+
+`make test` took 46 minutes (2741 s) on this machine's eight cores, and
+104 minutes (6244 s) on two cores (`taskset -c 0,1`). The two-core run was
+made on an earlier commit of the same benches whose offset transients were
+10 ns longer. The `offset` bench, 80 samples of six transients, is about
+half of the CPU time.
 
 ## 4 Set-up and use
 
