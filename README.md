@@ -54,9 +54,10 @@ which moved a 5 mV decision at 0.7 V by about 300 ps in the `border` bench.
 
 The figures below are from the schematic (no layout is drawn yet), with the
 kit's models, junctions computed by the kit and the estimated wire loads of
-the cells. Each names the bench of `signoff/monarc.toml` that made it, run
-with `signoff run signoff/monarc.toml` unless the row says otherwise. A row
-that is not met is listed in `signoff/pending` with its figure.
+the cells. Each names the bench of `signoff/monarc.toml` that made it, in
+the `signoff run` of `make test` on a clean clone of the commit that set the
+front end's present sizes. A row that is not met is listed in
+`signoff/pending` with its figure.
 
 The figures of each row are given in the following table. Rows marked
 *open* stand in `signoff/pending`.
@@ -70,7 +71,7 @@ The figures of each row are given in the following table. Rows marked
 | Wrong flags, 5 mV step at 0.7 V (`step_low`) | 0 | 0 | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
 | Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | no figure (8.0 mV tt, 10.8 mV slow from the flip estimates) | tt, slow, 40 samples each | `offset` | open |
 | Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | no figure (8.0 mV tt, 9.2 mV slow from the flip estimates) | tt, slow, 40 samples each | `offset` | open |
-| Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 17.9 ns (ss, 1.32 V, 85 C) | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
+| Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 17.2 ns (ss, 1.32 V, 85 C) | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
 | Energy per evaluation (`energy`) | 3 pJ | 2.92 pJ (all pixels at 0.7 V) | tt | `energy` | met |
 | Test-mode steps passed (`test_steps`) | 18 | 18 | tt, slow, fast | `testmode` | met |
 | Pass pin after start (`test_time`) | 2000 ns | 1258 ns | tt, slow, fast | `testmode` | met |
