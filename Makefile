@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/monarc.toml
+DRAWN   := signoff/mutex.toml signoff/first_arrival.toml signoff/last_arrival.toml
 PYTHON  ?= python3
 JOBS    ?=
 
 export TMPDIR := /tmp
 export PDK    := ihp-sg13g2
 
-.PHONY: all decks demo unit sizing discharge arrival-load signoff test clean
+.PHONY: all decks demo unit sizing discharge arrival-load layout layout-check crossed signoff test clean
 
 all: decks
 
@@ -21,12 +22,12 @@ decks:
 	$(PYTHON) benches/make_decks.py
 
 # ----------------------------------------------------------------------------
-# Main job: the tile evaluating the function patterns at typical
+# Main job: the tile evaluating three patterns at typical
 # ----------------------------------------------------------------------------
 
 demo: decks
-	signoff sim $(CONFIG) function --corner tt
-	@grep -h "^evaluation" build/signoff/monarc.sim.function/spec/function/tt/run.log
+	signoff sim $(CONFIG) demo --corner tt --schematic
+	@grep -h "^evaluation" build/signoff/monarc.sim.demo/spec/demo/tt/run.log
 
 # ----------------------------------------------------------------------------
 # Sizing tables
@@ -53,17 +54,39 @@ arrival-load:
 	@grep -h "^case" build/signoff/monarc.sim.arrival_load/spec/arrival_load/tt/run.log
 
 # ----------------------------------------------------------------------------
+# Layout of the centre cell's leaves, and the mutex's own sign-off
+# ----------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/centre.py
+
+layout-check: layout
+	@for config in $(DRAWN); do signoff run $$config || exit $$?; done
+
+# ----------------------------------------------------------------------------
+# Short benches at the crossed corners of benches/crossed.toml
+# ----------------------------------------------------------------------------
+
+crossed:
+	bash benches/crossed.sh
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
 unit:
 	$(PYTHON) -m unittest discover -s tests/unit -t . -v
 
-signoff: decks
+signoff: decks layout
 	signoff run $(CONFIG) $(if $(JOBS),-j $(JOBS))
 
-test: unit decks
-	@status=0; signoff run $(CONFIG) $(if $(JOBS),-j $(JOBS)) || status=$$?; \
+# every configuration in signoff/, the drawn leaves first because they are short
+test: unit decks layout
+	@status=0; \
+	for config in $(DRAWN) $(CONFIG); do \
+	    echo "---- $$config ----"; \
+	    signoff run $$config $(if $(JOBS),-j $(JOBS)) || status=$$?; \
+	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 clean:

@@ -8,13 +8,14 @@
 * ----------------------------------------------------------------------------
 * One front end on a pixel line of the array (20 kohm, 10 fF, eight more
 * front ends), driven by a control block behind a kit buffer. The time from
-* the evaluate edge to the arrival is recorded at 0.7 and 1.2 V.
+* the evaluate edge to the arrival is recorded at 0.7 and 1.2 V, after 1 us
+* with ctrl low so that the line has settled through 20 kohm.
 
 .csparam vdd_level = {vdd}
 .param pixel_level=0.7
 
 v_supply  vdd         0 pwl(0 0 10n {vdd})
-v_ctrl    ctrl_source 0 pwl(0 0 30n 0 30.1n {vdd} 70n {vdd} 70.1n 0)
+v_ctrl    ctrl_source 0 pwl(0 0 1000n 0 1000.1n {vdd} 1040n {vdd} 1040.1n 0)
 v_pixel   source      0 {pixel_level}
 
 r_ctrl    ctrl_source ctrl_drive 100
@@ -31,16 +32,27 @@ c_arrival arrival 0 5f
 
 .control
 set num_threads=1
-foreach level 0.7 1.2
-  alterparam pixel_level=$level
-  reset
-  save v(evaluate) v(arrival)
-  tran 0.2n 70n
-  let half = 0.5 * vdd_level
-  meas tran released when v(evaluate)=$&half rise=1
-  meas tran arrived when v(arrival)=$&half rise=1
-  let crossing = (arrived - released) * 1e9
-  echo "pixel $level V: arrival $&crossing ns after release"
-end
+let half = 0.5 * vdd_level
+
+* 0.7 V
+alterparam pixel_level=0.7
+reset
+save v(evaluate) v(arrival)
+tran 0.2n 1040n 0 2n
+meas tran crossing_low trig v(evaluate) val=$&half rise=1 targ v(arrival) val=$&half rise=1
+let low_ns = crossing_low * 1e9
+set low = "$&low_ns"
+
+* 1.2 V
+alterparam pixel_level=1.2
+reset
+save v(evaluate) v(arrival)
+tran 0.2n 1040n 0 2n
+meas tran crossing_high trig v(evaluate) val=$&half rise=1 targ v(arrival) val=$&half rise=1
+let discharge_high_ns = crossing_high * 1e9
+let discharge_low_ns = $low
+echo "pixel 0.7 V: arrival $&discharge_low_ns ns after release"
+echo "pixel 1.2 V: arrival $&discharge_high_ns ns after release"
+print discharge_low_ns discharge_high_ns
 .endc
 .end

@@ -7,7 +7,7 @@
 * Setup
 * ----------------------------------------------------------------------------
 * Two 40 ns cycles (10 ns precharge, 30 ns evaluation) after a supply ramp
-* and a first precharge. The second cycle is measured: tile supply plus the charge the tile
+* and a first precharge of 1 us, which settles the pixel lines. The second cycle is measured: tile supply plus the charge the tile
 * draws on ctrl. Three pixel patterns, worst one reported.
 
 .include $ROOT/benches/fixture.spice
@@ -21,7 +21,7 @@ v_supply  supply        0 pwl(0 0 10n {vdd})
 v_load    load_supply   0 pwl(0 0 10n {vdd})
 v_driver  driver_supply 0 pwl(0 0 10n {vdd})
 
-v_ctrl ctrl_source 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 70n 0 70.1n {vdd} 100n {vdd} 100.1n 0)
+v_ctrl ctrl_source 0 pwl(0 0 1000n 0 1000.1n {vdd} 1030n {vdd} 1030.1n 0 1040n 0 1040.1n {vdd} 1070n {vdd} 1070.1n 0)
 v_test test_source 0 0
 
 v_pixel0 pixel_source0 0 {p0}
@@ -98,7 +98,7 @@ foreach pattern 1 2 3
   end
   reset
   save v(supply) i(v_supply) v(xfix.ctrl) i(v.xfix.v_ctrl_meter)
-  tran 0.1n 101n
+  tran 0.1n 1071n 0 1n
 
   * a failed measurement keeps its old value, so each starts from a value that fails the row
   let supply_pre = 1
@@ -107,10 +107,10 @@ foreach pattern 1 2 3
   let ctrl_eval = -1
   let supply_power = -v(supply) * i(v_supply)
   let ctrl_power = v(xfix.ctrl) * i(v.xfix.v_ctrl_meter)
-  meas tran supply_pre integ supply_power from=60n to=70.05n
-  meas tran supply_eval integ supply_power from=70.05n to=100n
-  meas tran ctrl_pre integ ctrl_power from=60n to=70.05n
-  meas tran ctrl_eval integ ctrl_power from=70.05n to=100n
+  meas tran supply_pre integ supply_power from=1030n to=1040.05n
+  meas tran supply_eval integ supply_power from=1040.05n to=1070n
+  meas tran ctrl_pre integ ctrl_power from=1030n to=1040.05n
+  meas tran ctrl_eval integ ctrl_power from=1040.05n to=1070n
   let precharge_pj = (supply_pre + ctrl_pre) * 1e12
   let evaluation_pj = (supply_eval + ctrl_eval) * 1e12
   let total_pj = precharge_pj + evaluation_pj

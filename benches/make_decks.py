@@ -22,15 +22,17 @@ HERE = Path(__file__).resolve().parent
 
 RAMP = 100.0            # supply ramp with ctrl low
 FIRST_PRECHARGE = 1000.0
-SETUP = 400.0           # pixel setup before release, 20 kohm and nine front ends
+SETUP = 1000.0          # pixel setup before release, 20 kohm and nine front ends
 EVALUATE = 40.0         # ctrl high
 EDGE = 0.1              # source edges
 READ_BEFORE_FALL = 1.0
 RAMP_STATIC = 10.0      # supply ramp of the static decks
-PRECHARGE_NS = 30.0     # ctrl low from the start, in the static decks
-STEP_NS = {"function": 1.0, "resolution": 0.2, "step": 0.2}   # print step, which also caps the time step
+PRECHARGE_NS = 1000.0   # ctrl low from the start, in the static decks, the lines settle after the ramp
+STEP_NS = 0.2           # print step
+MAX_STEP_NS = 2.0       # time step cap, crossing times agree within 0.1 ps with a 0.05 ns cap
 
 DESCRIPTIONS = {
+    "demo.sp": "Three evaluations of the tile at typical",
     "function.sp": "Flags over the function patterns",
     "resolution.sp": "Flags for 3 mV steps at both range ends",
     "step.sp": "Flags for 10 mV and 5 mV steps",
@@ -98,6 +100,15 @@ def resolution_patterns(levels):
                 pixels[position] = diagonal
             patterns.append(pixels)
     return patterns
+
+
+def demo_patterns():
+    """The centre the maximum, the minimum, then neither, 20 mV apart."""
+    return [
+        [1.200, 1.180, 1.150, 1.120, 1.100, 1.160, 1.170, 1.130, 1.140],
+        [0.700, 0.720, 0.800, 0.900, 1.000, 1.100, 1.200, 0.760, 0.850],
+        [0.950, 1.200, 0.700, 1.200, 0.700, 1.200, 0.700, 1.200, 0.700],
+    ]
 
 
 def step_patterns(high, low):
@@ -205,7 +216,7 @@ def write_deck(title, groups, path, step):
         ".control",
         "set num_threads=1",
         "save v(flag_max) v(flag_min)",
-        f"tran {step}n {stop:.3f}n",
+        f"tran {step}n {stop:.3f}n 0 {MAX_STEP_NS}n",
         "let high = 0.9 * vdd_level",
         "let low = 0.1 * vdd_level",
     ]
@@ -266,7 +277,7 @@ def write_static_deck(title, groups, path, step):
             lines += [
                 "reset",
                 "save v(flag_max) v(flag_min)",
-                f"tran {step}n {stop:.3f}n",
+                f"tran {step}n {stop:.3f}n 0 {MAX_STEP_NS}n",
                 "let high = 0.9 * vdd_level",
                 "let low = 0.1 * vdd_level",
                 f"meas tran max{index} find v(flag_max) at={read:.3f}n",
@@ -291,15 +302,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     write_deck("function bench", [("wrong", function_patterns())], out / "function.sp",
-               STEP_NS["function"])
+               STEP_NS)
     write_deck("resolution bench",
                [("wrong_high", resolution_patterns([1.194, 1.197, 1.200])),
                 ("wrong_low", resolution_patterns([0.700, 0.702, 0.705]))],
-               out / "resolution.sp", STEP_NS["resolution"])
+               out / "resolution.sp", STEP_NS)
+    write_static_deck("demo bench", [("wrong", demo_patterns())], out / "demo.sp", STEP_NS)
     write_static_deck("step bench",
                       [("wrong_high", step_patterns(1.200, 1.190)),
                        ("wrong_low", step_patterns(0.705, 0.700))],
-                      out / "step.sp", STEP_NS["step"])
+                      out / "step.sp", STEP_NS)
     return 0
 
 

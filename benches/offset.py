@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -18,26 +19,28 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.r
     / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 REFERENCE = 1.200           # V, neighbours and first run
-STEP = 0.002                # V, second run above the first
-CONFIRM = 0.0005            # V, confirmation runs either side of a flip
 
 # ----------------------------------------------------------------------------
-# Cycle timing (ns)
+# Timing (ns)
 # ----------------------------------------------------------------------------
+# Each race starts from the precharge operating point, not from a supply ramp.
+# One ramp run a sample records every node with ctrl low, and the race decks
+# give those voltages as .nodeset. The operating point then keeps the latches
+# in their precharge state and solves the pixel lines exactly, so the lines
+# are settled through 20 kohm whatever their time constant, and a race needs
+# neither the ramp nor the microsecond of settling behind it.
 
-RAMP = 10.0
-CTRL_RISE = 20.0
-CTRL_EDGE = 0.1
-EVALUATE = 10.0
+RAMP = 10.0                 # supplies of the precharge run
+PRECHARGE = 40.0            # end of the precharge run, ctrl low throughout
+PRECHARGE_MAX_STEP = 5.0
+RELEASE = 0.5               # ctrl rise after the operating point
+EDGE = 0.1
+EVALUATE = 20.0             # ctrl high
 READ_BEFORE_FALL = 1.0
-CTRL_FALL = CTRL_RISE + CTRL_EDGE + EVALUATE
-READ = CTRL_FALL - READ_BEFORE_FALL
-STOP = READ + 0.1
-
-# ngspice caps the time step at the print step unless told otherwise. A 0.2 ns
-# cap keeps the flip points within 0.2 mV of a 5 ps run at a seventh of its CPU time.
-STEP_NS = 0.05
-MAX_STEP_NS = 0.2
+READ = RELEASE + EDGE + EVALUATE - READ_BEFORE_FALL
+STOP = READ + 0.05
+PRINT_STEP = 0.05
+MAX_STEP = 0.2              # race step cap
 
 CENTRE = "xfix.xtile.xcentre"
 MUTEX_INPUTS = {
@@ -47,30 +50,64 @@ MUTEX_INPUTS = {
     "centre_last": f"{CENTRE}.centre_last",
 }
 FLAGS = ["flag_max", "flag_min"]
+SOURCE_NODES = {"0", "supply", "load_supply", "driver_supply", "ctrl_source", "test_source"} \
+    | {f"pixel_source{k}" for k in range(9)} | {f"force_source{k}" for k in range(9)}
+
+# log lines that void a run
+FATAL = ("timestep too small", "singular matrix", "iteration limit reached",
+         "transient op failed", "no convergence")
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Decks
 # ----------------------------------------------------------------------------
 
-def deck(header, netlist, vdd, centres):
-    """One ngspice process, one transient per centre voltage."""
-    lines = [
-        "* offset bench, one mismatch sample",
+def includes(header, netlist):
+    return [
         f".include {header}",
         f".include {netlist}",
         f".include {STDCELLS}",
         f".include {ROOT}/benches/fixture.spice",
         f".include {ROOT}/cells/tile.spice",
         f".include {ROOT}/cells/centre.spice",
+    ]
+
+
+def precharge_deck(header, netlist):
+    """Supply ramp with ctrl low; only the last nanosecond is kept."""
+    lines = ["* offset bench, precharge state"] + includes(header, netlist) + [
         "",
-        f"v_supply  supply        0 pwl(0 0 {RAMP}n {{vdd}})",
-        f"v_load    load_supply   0 pwl(0 0 {RAMP}n {{vdd}})",
-        f"v_driver  driver_supply 0 pwl(0 0 {RAMP}n {{vdd}})",
-        f"v_ctrl    ctrl_source   0 pwl(0 0 {CTRL_RISE}n 0 {CTRL_RISE + CTRL_EDGE}n {{vdd}} "
-        f"{CTRL_FALL}n {{vdd}} {CTRL_FALL + CTRL_EDGE}n 0)",
+        f"v_supply  supply        0 pwl(0 0 {RAMP:g}n {{vdd}})",
+        f"v_load    load_supply   0 pwl(0 0 {RAMP:g}n {{vdd}})",
+        f"v_driver  driver_supply 0 pwl(0 0 {RAMP:g}n {{vdd}})",
+        "v_ctrl    ctrl_source   0 0",
         "v_test    test_source   0 0",
-        f"v_pixel0  pixel_source0 0 {centres[0]}",
+    ]
+    lines += [f"v_pixel{k}  pixel_source{k} 0 {REFERENCE}" for k in range(9)]
+    lines += fixture_instance()
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        f"tran {PRINT_STEP:g}n {PRECHARGE:g}n {PRECHARGE - 1:g}n {PRECHARGE_MAX_STEP:g}n",
+        "write precharge.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def race_deck(header, netlist, vdd, centre):
+    """One release from the precharge operating point, flags read 1 ns before ctrl falls."""
+    lines = [f"* offset bench, centre at {centre:.4f} V"] + includes(header, netlist) + [
+        ".include precharge.nodeset",
+        "",
+        "v_supply  supply        0 {vdd}",
+        "v_load    load_supply   0 {vdd}",
+        "v_driver  driver_supply 0 {vdd}",
+        f"v_ctrl    ctrl_source   0 pwl(0 0 {RELEASE:g}n 0 {RELEASE + EDGE:g}n {{vdd}})",
+        "v_test    test_source   0 0",
+        f"v_pixel0  pixel_source0 0 {centre:.7f}",
     ]
     lines += [f"v_pixel{k}  pixel_source{k} 0 {REFERENCE}" for k in range(1, 9)]
     lines += fixture_instance()
@@ -78,86 +115,139 @@ def deck(header, netlist, vdd, centres):
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({net})" for net in MUTEX_INPUTS.values()) + " v(flag_max) v(flag_min)",
+        f"tran {PRINT_STEP:g}n {STOP:g}n 0 {MAX_STEP:g}n",
     ]
-    for run, centre in enumerate(centres):
-        lines.append(f"alter v_pixel0 dc = {centre}")
-        lines.append(f"tran {STEP_NS:g}n {STOP:g}n 0 {MAX_STEP_NS:g}n")
-        for name, net in MUTEX_INPUTS.items():
-            lines.append(f"meas tran {name}_{run} when v({net})={vdd / 2} rise=1 td={CTRL_RISE}n")
-        for flag in FLAGS:
-            lines.append(f"meas tran {flag}_{run} find v({flag}) at={READ:g}n")
-        lines.append("destroy all")
+    for name, net in MUTEX_INPUTS.items():
+        lines.append(f"meas tran {name} when v({net})={vdd / 2:g} rise=1 td={RELEASE:g}n")
+    for flag in FLAGS:
+        lines.append(f"meas tran {flag} find v({flag}) at={READ:g}n")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, label, vdd, centres):
-    """Run the transients and return each run's mutex input times and flag levels."""
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+# ----------------------------------------------------------------------------
+# Precharge state
+# ----------------------------------------------------------------------------
+
+def read_state(text):
+    """Node voltages at the last point of an ASCII raw file.
+
+    Device-internal nodes (with '#') and branch currents are left out.
+    """
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:")
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise fp.FlipError("precharge state: not an ASCII raw file") from None
+    variables = [line.split() for line in lines[start + 1:start + 1 + count]]
+    if len(variables) != count or any(len(v) < 3 for v in variables):
+        raise fp.FlipError("precharge state: variable list is cut short")
+
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if not tokens or len(tokens) % (count + 1):
+        raise fp.FlipError(f"precharge state: {len(tokens)} values do not fill points of {count}")
+    last = tokens[-count:]
+    state = {}
+    for (_, name, kind), text_value in zip(variables, last):
+        if kind != "voltage" or "#" in name or not (name.startswith("v(") and name.endswith(")")):
+            continue
+        try:
+            state[name[2:-1]] = fp.finite(float(text_value), name)
+        except ValueError:
+            raise fp.FlipError(f"precharge state: cannot read {name} = '{text_value}'") from None
+    return state
+
+
+def nodeset(state, vdd):
+    """.nodeset lines for every node the deck does not drive."""
+    for flag in FLAGS:
+        if flag not in state:
+            raise fp.FlipError(f"precharge state has no {flag}")
+        if fp.flag_state(state[flag], vdd):
+            raise fp.FlipError(f"{flag} is set with ctrl low")
+    return [f".nodeset v({node})={value:.9g}" for node, value in sorted(state.items())
+            if node not in SOURCE_NODES]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def ngspice(folder, label, text):
     path = folder / f"{label}.sp"
-    path.write_text(deck(header, netlist, vdd, centres))
+    path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{label}.log").write_text(log)
     if result.returncode != 0:
         raise fp.FlipError(f"{label}: ngspice exited with {result.returncode}")
-    if "timestep too small" in log.lower():
-        raise fp.FlipError(f"{label}: timestep too small")
-
-    names = [f"{name}_{run}" for run in range(len(centres)) for name in list(MUTEX_INPUTS) + FLAGS]
-    values = fp.read_measurements(log, names)
-    runs = []
-    for run, centre in enumerate(centres):
-        times = {name: values[f"{name}_{run}"] for name in MUTEX_INPUTS}
-        levels = {flag: values[f"{flag}_{run}"] for flag in FLAGS}
-        for flag, level in levels.items():
-            fp.flag_state(level, vdd)
-        runs.append({"centre": centre, "times": times, "levels": levels})
-    return runs
+    for line in log.splitlines():
+        text = line.strip().lower()
+        if text.startswith("error") or any(words in text for words in FATAL):
+            raise fp.FlipError(f"{label}: {line.strip()}")
+    return log
 
 
-# ----------------------------------------------------------------------------
-# Flip points and confirmation
-# ----------------------------------------------------------------------------
+class Bench:
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.count = 0
 
-def differences(run):
-    times = run["times"]
-    return {
-        fp.MAXIMUM: fp.difference(fp.MAXIMUM, times["centre_first"], times["first"]),
-        fp.MINIMUM: fp.difference(fp.MINIMUM, times["centre_last"], times["last"]),
-    }
+    def precharge(self):
+        ngspice(self.folder, "precharge", precharge_deck(self.header, self.netlist))
+        raw = self.folder / "precharge.raw"
+        if not raw.exists():
+            raise fp.FlipError("precharge: no raw file written")
+        lines = nodeset(read_state(raw.read_text()), self.vdd)
+        (self.folder / "precharge.nodeset").write_text("\n".join(lines) + "\n")
+        raw.unlink()
+
+    def race(self, centre):
+        self.count += 1
+        label = f"race{self.count}"
+        log = ngspice(self.folder, label, race_deck(self.header, self.netlist, self.vdd, centre))
+        values = fp.read_measurements(log, list(MUTEX_INPUTS) + FLAGS)
+        run = fp.Run(centre=centre,
+                     times={name: values[name] for name in MUTEX_INPUTS},
+                     levels={flag: values[flag] for flag in FLAGS})
+        margins = fp.differences(run)
+        print(f"{label}: centre {centre:.4f} V, flag_max {run.levels['flag_max']:.3f} V, "
+              f"flag_min {run.levels['flag_min']:.3f} V, centre margins "
+              f"{margins[fp.MAXIMUM] * 1e12:+.2f} ps (max) {margins[fp.MINIMUM] * 1e12:+.2f} ps (min)",
+              file=sys.stderr)
+        return run
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
 
-    pair = simulate(folder, "pair", vdd, [REFERENCE, REFERENCE + STEP])
-    flips = {}
-    for kind in (fp.MAXIMUM, fp.MINIMUM):
-        points = [(run["centre"], differences(run)[kind]) for run in pair]
-        flips[kind] = fp.flip_point(kind, REFERENCE, points)
-        leads = ", ".join(f"{d * 1e12:+.2f} ps at {v:.4f} V" for v, d in points)
-        print(f"{kind}: centre margin {leads}, flip at {flips[kind]:.5f} V", file=sys.stderr)
+    try:
+        bench.precharge()
+        flips, state = fp.search(bench.race, vdd, REFERENCE)
+    finally:
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"offset: {bench.count} transients, {cpu.ru_utime + cpu.ru_stime:.1f} CPU-seconds",
+              file=sys.stderr)
 
-    checks = [flips[fp.MAXIMUM] - CONFIRM, flips[fp.MAXIMUM] + CONFIRM,
-              flips[fp.MINIMUM] - CONFIRM, flips[fp.MINIMUM] + CONFIRM]
-    confirmation = simulate(folder, "confirm", vdd, [round(v, 7) for v in checks])
-    fp.confirm(fp.MAXIMUM, confirmation[0]["levels"]["flag_max"],
-               confirmation[1]["levels"]["flag_max"], vdd)
-    fp.confirm(fp.MINIMUM, confirmation[2]["levels"]["flag_min"],
-               confirmation[3]["levels"]["flag_min"], vdd)
-
-    print(f"max_mv = {fp.offset_mv(flips[fp.MAXIMUM], REFERENCE):.4f}")
-    print(f"min_mv = {fp.offset_mv(flips[fp.MINIMUM], REFERENCE):.4f}")
+    for kind in fp.KINDS:
+        print(f"{kind}: estimate {REFERENCE + state.estimates[kind] * fp.STEP:.5f} V, "
+              f"{fp.FLAGS[kind]} {state.describe(kind)}", file=sys.stderr)
+    print(f"max_mv = {fp.offset_mv(flips[fp.MAXIMUM], REFERENCE):.3f}")
+    print(f"min_mv = {fp.offset_mv(flips[fp.MINIMUM], REFERENCE):.3f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (fp.FlipError, KeyError, OSError) as error:
+    except (fp.FlipError, KeyError, OSError, ValueError) as error:
         print(f"offset bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,66 +16,66 @@ rsupply        supply    vdd       1
 * inverters of frontend.spice and carries 5 fF of wire.
 
 rdrive0      drive0   in0      200
-xmp_falling0 falling0 in0      vdd  vdd  sg13_lv_pmos w=3u   l=0.13u
-xmn_falling0 falling0 in0      0    0    sg13_lv_nmos w=1.5u l=0.13u
-xmp_arrive0  a0       falling0 vdd  vdd  sg13_lv_pmos w=6u   l=0.13u
-xmn_arrive0  a0       falling0 0    0    sg13_lv_nmos w=3u   l=0.13u
+xmp_falling0 falling0 in0      vdd  vdd  sg13_lv_pmos w=2u   l=0.13u
+xmn_falling0 falling0 in0      0    0    sg13_lv_nmos w=1u   l=0.13u
+xmp_arrive0  a0       falling0 vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xmn_arrive0  a0       falling0 0    0    sg13_lv_nmos w=2u   l=0.13u ng=2
 cwire0       a0       0         5f
 
 rdrive1      drive1   in1      200
-xmp_falling1 falling1 in1      vdd  vdd  sg13_lv_pmos w=3u   l=0.13u
-xmn_falling1 falling1 in1      0    0    sg13_lv_nmos w=1.5u l=0.13u
-xmp_arrive1  a1       falling1 vdd  vdd  sg13_lv_pmos w=6u   l=0.13u
-xmn_arrive1  a1       falling1 0    0    sg13_lv_nmos w=3u   l=0.13u
+xmp_falling1 falling1 in1      vdd  vdd  sg13_lv_pmos w=2u   l=0.13u
+xmn_falling1 falling1 in1      0    0    sg13_lv_nmos w=1u   l=0.13u
+xmp_arrive1  a1       falling1 vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xmn_arrive1  a1       falling1 0    0    sg13_lv_nmos w=2u   l=0.13u ng=2
 cwire1       a1       0         5f
 
 rdrive2      drive2   in2      200
-xmp_falling2 falling2 in2      vdd  vdd  sg13_lv_pmos w=3u   l=0.13u
-xmn_falling2 falling2 in2      0    0    sg13_lv_nmos w=1.5u l=0.13u
-xmp_arrive2  a2       falling2 vdd  vdd  sg13_lv_pmos w=6u   l=0.13u
-xmn_arrive2  a2       falling2 0    0    sg13_lv_nmos w=3u   l=0.13u
+xmp_falling2 falling2 in2      vdd  vdd  sg13_lv_pmos w=2u   l=0.13u
+xmn_falling2 falling2 in2      0    0    sg13_lv_nmos w=1u   l=0.13u
+xmp_arrive2  a2       falling2 vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xmn_arrive2  a2       falling2 0    0    sg13_lv_nmos w=2u   l=0.13u ng=2
 cwire2       a2       0         5f
 
 rdrive3      drive3   in3      200
-xmp_falling3 falling3 in3      vdd  vdd  sg13_lv_pmos w=3u   l=0.13u
-xmn_falling3 falling3 in3      0    0    sg13_lv_nmos w=1.5u l=0.13u
-xmp_arrive3  a3       falling3 vdd  vdd  sg13_lv_pmos w=6u   l=0.13u
-xmn_arrive3  a3       falling3 0    0    sg13_lv_nmos w=3u   l=0.13u
+xmp_falling3 falling3 in3      vdd  vdd  sg13_lv_pmos w=2u   l=0.13u
+xmn_falling3 falling3 in3      0    0    sg13_lv_nmos w=1u   l=0.13u
+xmp_arrive3  a3       falling3 vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xmn_arrive3  a3       falling3 0    0    sg13_lv_nmos w=2u   l=0.13u ng=2
 cwire3       a3       0         5f
 
 rdrive4      drive4   in4      200
-xmp_falling4 falling4 in4      vdd  vdd  sg13_lv_pmos w=3u   l=0.13u
-xmn_falling4 falling4 in4      0    0    sg13_lv_nmos w=1.5u l=0.13u
-xmp_arrive4  a4       falling4 vdd  vdd  sg13_lv_pmos w=6u   l=0.13u
-xmn_arrive4  a4       falling4 0    0    sg13_lv_nmos w=3u   l=0.13u
+xmp_falling4 falling4 in4      vdd  vdd  sg13_lv_pmos w=2u   l=0.13u
+xmn_falling4 falling4 in4      0    0    sg13_lv_nmos w=1u   l=0.13u
+xmp_arrive4  a4       falling4 vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xmn_arrive4  a4       falling4 0    0    sg13_lv_nmos w=2u   l=0.13u ng=2
 cwire4       a4       0         5f
 
 rdrive5      drive5   in5      200
-xmp_falling5 falling5 in5      vdd  vdd  sg13_lv_pmos w=3u   l=0.13u
-xmn_falling5 falling5 in5      0    0    sg13_lv_nmos w=1.5u l=0.13u
-xmp_arrive5  a5       falling5 vdd  vdd  sg13_lv_pmos w=6u   l=0.13u
-xmn_arrive5  a5       falling5 0    0    sg13_lv_nmos w=3u   l=0.13u
+xmp_falling5 falling5 in5      vdd  vdd  sg13_lv_pmos w=2u   l=0.13u
+xmn_falling5 falling5 in5      0    0    sg13_lv_nmos w=1u   l=0.13u
+xmp_arrive5  a5       falling5 vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xmn_arrive5  a5       falling5 0    0    sg13_lv_nmos w=2u   l=0.13u ng=2
 cwire5       a5       0         5f
 
 rdrive6      drive6   in6      200
-xmp_falling6 falling6 in6      vdd  vdd  sg13_lv_pmos w=3u   l=0.13u
-xmn_falling6 falling6 in6      0    0    sg13_lv_nmos w=1.5u l=0.13u
-xmp_arrive6  a6       falling6 vdd  vdd  sg13_lv_pmos w=6u   l=0.13u
-xmn_arrive6  a6       falling6 0    0    sg13_lv_nmos w=3u   l=0.13u
+xmp_falling6 falling6 in6      vdd  vdd  sg13_lv_pmos w=2u   l=0.13u
+xmn_falling6 falling6 in6      0    0    sg13_lv_nmos w=1u   l=0.13u
+xmp_arrive6  a6       falling6 vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xmn_arrive6  a6       falling6 0    0    sg13_lv_nmos w=2u   l=0.13u ng=2
 cwire6       a6       0         5f
 
 rdrive7      drive7   in7      200
-xmp_falling7 falling7 in7      vdd  vdd  sg13_lv_pmos w=3u   l=0.13u
-xmn_falling7 falling7 in7      0    0    sg13_lv_nmos w=1.5u l=0.13u
-xmp_arrive7  a7       falling7 vdd  vdd  sg13_lv_pmos w=6u   l=0.13u
-xmn_arrive7  a7       falling7 0    0    sg13_lv_nmos w=3u   l=0.13u
+xmp_falling7 falling7 in7      vdd  vdd  sg13_lv_pmos w=2u   l=0.13u
+xmn_falling7 falling7 in7      0    0    sg13_lv_nmos w=1u   l=0.13u
+xmp_arrive7  a7       falling7 vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xmn_arrive7  a7       falling7 0    0    sg13_lv_nmos w=2u   l=0.13u ng=2
 cwire7       a7       0         5f
 
 rdrive8      drive8   in8      200
-xmp_falling8 falling8 in8      vdd  vdd  sg13_lv_pmos w=3u   l=0.13u
-xmn_falling8 falling8 in8      0    0    sg13_lv_nmos w=1.5u l=0.13u
-xmp_arrive8  a8       falling8 vdd  vdd  sg13_lv_pmos w=6u   l=0.13u
-xmn_arrive8  a8       falling8 0    0    sg13_lv_nmos w=3u   l=0.13u
+xmp_falling8 falling8 in8      vdd  vdd  sg13_lv_pmos w=2u   l=0.13u
+xmn_falling8 falling8 in8      0    0    sg13_lv_nmos w=1u   l=0.13u
+xmp_arrive8  a8       falling8 vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xmn_arrive8  a8       falling8 0    0    sg13_lv_nmos w=2u   l=0.13u ng=2
 cwire8       a8       0         5f
 * ----------------------------------------------------------------------------
 * Detectors
@@ -739,6 +739,8 @@ vdrive8 drive8 0 pwl(0 0
 * start, then the 10 to 90 % rise time of each detector output in ps. A
 * crossing that is missing or falls outside its event is written as -1, and
 * a missing edge as a negative time. skew_post.py rejects both.
+* Every figure is measured as a difference (trig and targ). The absolute
+* crossing times late in the run carry only seven digits, about 0.1 ps.
 
 .control
 set num_threads=1
@@ -749,22 +751,22 @@ tran 5p $&stop_time 0 10p
 let half = v(supply)[0] / 2
 let low = v(supply)[0] * 0.1
 let high = v(supply)[0] * 0.9
+let period = skew_period * 1e12
 echo "event a0 a1 a2 a3 a4 a5 a6 a7 a8 first centre_first last centre_last edge_first edge_centre_first edge_last edge_centre_last" > skew_times.txt
 let event = 1
 while event < skew_events
   let start = event * skew_period
-  let stop = start + skew_period
   set row = "$&event"
 
   * crossings
   foreach net a0 a1 a2 a3 a4 a5 a6 a7 a8 first centre_first last centre_last
-    let crossing = -1
-    meas tran crossing when v($net)=$&half rise=1 td=$&start
-    let delay = (crossing - start) * 1e12
-    if crossing < start
+    let delay = -1
+    meas tran delay trig at=$&start targ v($net) val=$&half rise=1 td=$&start
+    let delay = delay * 1e12
+    if delay < 0
       let delay = -1
     end
-    if crossing > stop
+    if delay > period
       let delay = -1
     end
     set row = "$row $&delay"
@@ -772,15 +774,18 @@ while event < skew_events
 
   * edges
   foreach net first centre_first last centre_last
-    let rising = -1
-    let risen = -2
-    meas tran rising when v($net)=$&low rise=1 td=$&start
-    meas tran risen when v($net)=$&high rise=1 td=$&start
-    let edge = (risen - rising) * 1e12
-    if rising < start
+    let edge = -1
+    let risen = -1
+    meas tran edge trig v($net) val=$&low rise=1 td=$&start targ v($net) val=$&high rise=1 td=$&start
+    meas tran risen trig at=$&start targ v($net) val=$&high rise=1 td=$&start
+    let edge = edge * 1e12
+    if edge < 0
       let edge = -1
     end
-    if risen > stop
+    if risen < 0
+      let edge = -1
+    end
+    if risen > skew_period
       let edge = -1
     end
     set row = "$row $&edge"

@@ -52,7 +52,7 @@ xmp_leg58_24     rise58_23      arrival5       vdd            vdd  sg13_lv_pmos 
 * ----------------------------------------------------------------------------
 * NOR4, replica, centre only
 * ----------------------------------------------------------------------------
-* The replica foot is 2u against 1u in the tree, and the replica head below
+* The replica foot is 3u against 1u in the tree, and the replica head below
 * 1.4u against 1.2u. Neither loads an arrival net. The replica then leads
 * every neighbour path by more than the trees' data-dependent spread, so a
 * near tie flags the centre. The buffer behind it is an exact copy.
@@ -62,7 +62,7 @@ xmn_pull0_1      quiet0         centre         foot0          vss  sg13_lv_nmos 
 xmn_pull0_2      quiet0         vss            foot0          vss  sg13_lv_nmos w=1.3u   l=0.13u  ; well above the foot
 xmn_pull0_3      quiet0         vss            foot0          vss  sg13_lv_nmos w=1.3u   l=0.13u  ; well above the foot
 xmn_pull0_4      quiet0         vss            foot0          vss  sg13_lv_nmos w=1.3u   l=0.13u  ; well above the foot
-xmn_foot0        foot0          vdd            vss            vss  sg13_lv_nmos w=2u     l=0.13u  ; bias toward the centre
+xmn_foot0        foot0          vdd            vss            vss  sg13_lv_nmos w=3u     l=0.13u  ; bias toward the centre
 
 * pull-up, two legs in reversed order
 xmp_leg0_11      quiet0         centre         rise0_11       vdd  sg13_lv_pmos w=0.5u   l=0.13u  ; resets within the skew bench's 0.7 ns at slow
@@ -121,14 +121,5 @@ xmp_buf_replica  ready_replica  any0           vdd            vdd  sg13_lv_pmos 
 xmn_buf_replica  ready_replica  any0           vss            vss  sg13_lv_nmos w=1.5u   l=0.13u  ; fanout about 3
 xmp_out_replica  centre_first   ready_replica  vdd            vdd  sg13_lv_pmos w=3u     l=0.13u  ; mutex request and 2 fF
 xmn_out_replica  centre_first   ready_replica  vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; mutex request and 2 fF
-
-* estimated wire loads
-c_quiet14        quiet14        vss 2f
-c_quiet58        quiet58        vss 2f
-c_quiet0         quiet0         vss 2f
-c_any            any            vss 2f
-c_any0           any0           vss 2f
-c_ready_tree     ready_tree     vss 2f
-c_ready_replica  ready_replica  vss 2f
 
 .ends first_arrival

@@ -4,49 +4,73 @@
 
 .subckt frontend vdd vss pixel precharge_n evaluate force arrival
 
-* precharge
-xmp_pre     node    precharge_n vdd     vdd sg13_lv_pmos w=1u   l=0.13u  ; node back at VDD within the 10 ns precharge
+* ----------------------------------------------------------------------------
+* Pixel input
+* ----------------------------------------------------------------------------
+* At every release the pixel devices of a line give back part of their
+* channel charge. This front end's share of the line capacitance holds the
+* lift of a 20 kohm line with nine front ends near 45 mV at 1.2 V. Both
+* cap_cmim instances carry m=1 written out, because ngspice passes an
+* instance multiplier on to a nested cap_cmim only when its line names one.
 
-* node capacitor, bottom plate on vss
-xc_node     node    vss         cap_cmim w=2u l=2u                        ; 6 fF, the threshold gate adds about 75 fF
+xc_pixel    pixel    vss         cap_cmim w=18u l=18u m=1                   ; 0.49 pF, drawn over the branch
 
-* evaluate switch on the drain side
-xmn_eval    node    evaluate    drain   vss sg13_lv_nmos w=3u   l=0.13u  ; drop and its mismatch small against the pixel device
+* pixel device as six series segments
+xmn_pix1    drain    pixel       s1       vss sg13_lv_nmos w=0.8u l=1.8u   ; 8.6 um2 in all for threshold matching
+xmn_pix2    s1       pixel       s2       vss sg13_lv_nmos w=0.8u l=1.8u   ; six segments average the fixed width error
+xmn_pix3    s2       pixel       s3       vss sg13_lv_nmos w=0.8u l=1.8u
+xmn_pix4    s3       pixel       s4       vss sg13_lv_nmos w=0.8u l=1.8u
+xmn_pix5    s4       pixel       s5       vss sg13_lv_nmos w=0.8u l=1.8u
+xmn_pix6    s5       pixel       vss      vss sg13_lv_nmos w=0.8u l=1.8u   ; narrow and long, a low current keeps the node charge down
 
-* pixel device as four series segments
-xmn_pix1    drain   pixel       s1      vss sg13_lv_nmos w=1.1u l=2u     ; 8.8 um2 in all, segments average the fixed width error
-xmn_pix2    s1      pixel       s2      vss sg13_lv_nmos w=1.1u l=2u
-xmn_pix3    s2      pixel       s3      vss sg13_lv_nmos w=1.1u l=2u
-xmn_pix4    s3      pixel       vss     vss sg13_lv_nmos w=1.1u l=2u     ; W sets t(0.7 V) under 23 ns at ss, 1.32 V, 85 C
+* ----------------------------------------------------------------------------
+* Discharge node
+* ----------------------------------------------------------------------------
 
-* test pull-down
-xmn_test    node    force       vss     vss sg13_lv_nmos w=0.5u l=0.5u   ; long L keeps the off leakage small
+xmp_pre     node     precharge_n vdd      vdd sg13_lv_pmos w=2u   l=0.13u  ; node back within 0.1 mV in 10 ns from a forced 0 V
+xc_node     node     vss         cap_cmim w=7u   l=7u   m=1                 ; 74 fF, top plate on the node, grounded plate shields it
+xmn_eval    node     evaluate    cascode  vss sg13_lv_nmos w=1.5u l=0.8u   ; cascode, holds the drain near 0.59 V, 1.2 um2 against its gate energy
+xmn_stop    cascode  falling     drain    vss sg13_lv_nmos w=2u   l=0.13u  ; switch, opens at the arrival so the node stops near the trip
+xmn_test    node     force       vss      vss sg13_lv_nmos w=0.5u l=0.5u   ; long L keeps the off leakage small
 
-* threshold inverter
-xmp_th      sense   node        vdd     vdd sg13_lv_pmos w=0.4u l=1.5u   ; weak, keeps the crowbar low, trip near 0.2 V
-xmn_th      sense   node        foot    vss sg13_lv_nmos w=1.8u l=3u     ; 5.4 um2 for trip matching, its gate sets the node energy
-xmn_foot    foot    sharp       vss     vss sg13_lv_nmos w=1u   l=0.13u  ; opens after the trip, ends the crowbar
-xmp_latch   sense   sharp       vdd     vdd sg13_lv_pmos w=2u   l=0.13u  ; regenerative pull-up once sharp falls
+* ----------------------------------------------------------------------------
+* Threshold stage
+* ----------------------------------------------------------------------------
+* sense is cleared in precharge and then left floating, so nothing fights the
+* threshold pMOS. Its current grows steeply once the node falls about one
+* threshold below VDD and charges sense up to the first buffer. No weak nMOS
+* sets the trip, because a narrow one's fixed width error moved the arrival by
+* 34 ps per 4 nm.
+
+xmp_th      sense    node        vdd      vdd sg13_lv_pmos w=16u  l=0.8u ng=4 ; 12.8 um2 for trip matching, trip about 0.74 V
+xmp_latch   sense    sharp       vdd      vdd sg13_lv_pmos w=1u   l=0.13u  ; regenerative pull-up once sharp falls
+xmn_clear   sense    precharge   vss      vss sg13_lv_nmos w=0.3u l=1u     ; holds sense low in precharge, weak against the open xmp_th
+
+* local precharge
+xmp_inv_pre precharge precharge_n vdd     vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_inv_pre precharge precharge_n vss     vss sg13_lv_nmos w=0.3u l=0.13u
 
 * first buffer, forced high during precharge to reset the latch
-xmp_b1      sharp   sense       vdd     vdd sg13_lv_pmos w=0.5u l=0.13u
-xmp_reset   sharp   precharge_n vdd     vdd sg13_lv_pmos w=0.5u l=0.13u
-xmn_b1      sharp   sense       stack   vss sg13_lv_nmos w=1u   l=0.13u
-xmn_b1_foot stack   precharge_n vss     vss sg13_lv_nmos w=1u   l=0.13u
+xmp_b1      sharp    sense       vdd      vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp_reset   sharp    precharge_n vdd      vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_b1      sharp    sense       stack    vss sg13_lv_nmos w=2u   l=0.3u   ; 0.6 um2, its threshold decides when sense has tripped
+xmn_b1_foot stack    precharge_n vss      vss sg13_lv_nmos w=0.5u l=0.13u
 
-* buffer chain, fanout about 2
-xmp_b2      rising  sharp       vdd     vdd sg13_lv_pmos w=1.5u l=0.13u
-xmn_b2      rising  sharp       vss     vss sg13_lv_nmos w=0.75u l=0.13u
-xmp_b3      falling rising      vdd     vdd sg13_lv_pmos w=3u   l=0.13u
-xmn_b3      falling rising      vss     vss sg13_lv_nmos w=1.5u l=0.13u
-xmp_b4      arrival falling     vdd     vdd sg13_lv_pmos w=6u   l=0.13u  ; about 50 ps edge into the tree inputs and 5 fF
-xmn_b4      arrival falling     vss     vss sg13_lv_nmos w=3u   l=0.13u
+* buffer chain, fanout about 3
+xmp_b2      rising   sharp       vdd      vdd sg13_lv_pmos w=1u   l=0.13u
+xmn_b2      rising   sharp       vss      vss sg13_lv_nmos w=0.5u l=0.13u
+xmp_b3      falling  rising      vdd      vdd sg13_lv_pmos w=2u   l=0.13u  ; also drives the stop switch
+xmn_b3      falling  rising      vss      vss sg13_lv_nmos w=1u   l=0.13u
+xmp_b4      arrival  falling     vdd      vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ; about 30 ps edge into the tree inputs and 5 fF
+xmn_b4      arrival  falling     vss      vss sg13_lv_nmos w=2u   l=0.13u ng=2
 
 * estimated wire loads
-c_drain     drain   vss 2f
-c_sense     sense   vss 2f
-c_sharp     sharp   vss 2f
-c_rising    rising  vss 2f
-c_falling   falling vss 2f
+c_drain     drain     vss 2f
+c_cascode   cascode   vss 2f
+c_sense     sense     vss 2f
+c_sharp     sharp     vss 2f
+c_rising    rising    vss 2f
+c_falling   falling   vss 2f
+c_precharge precharge vss 2f
 
 .ends frontend

@@ -48,19 +48,19 @@ xmp_pull58_4     wait58         arrival8       vdd            vdd  sg13_lv_pmos 
 * ----------------------------------------------------------------------------
 * NAND4, replica, centre only
 * ----------------------------------------------------------------------------
-* The devices on the tied inputs are 0.55u wide against 1u in the tree. They
+* The devices on the tied inputs are 0.75u wide against 1u in the tree. They
 * load no arrival net, and the replica trails every neighbour path by more
 * than the trees' data-dependent spread, so a near tie flags the centre. The
 * NOR2 and buffer behind it are exact copies of the tree's.
 
 * pull-down, two legs in reversed order
 xmn_leg0_11      wait0          centre         fall0_11       vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
-xmn_leg0_12      fall0_11       vdd            fall0_12       vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
-xmn_leg0_13      fall0_12       vdd            fall0_13       vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
-xmn_leg0_14      fall0_13       vdd            vss            vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
-xmn_leg0_21      wait0          vdd            fall0_21       vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
-xmn_leg0_22      fall0_21       vdd            fall0_22       vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
-xmn_leg0_23      fall0_22       vdd            fall0_23       vss  sg13_lv_nmos w=0.55u  l=0.13u  ; bias toward the centre
+xmn_leg0_12      fall0_11       vdd            fall0_12       vss  sg13_lv_nmos w=0.75u  l=0.13u  ; bias toward the centre
+xmn_leg0_13      fall0_12       vdd            fall0_13       vss  sg13_lv_nmos w=0.75u  l=0.13u  ; bias toward the centre
+xmn_leg0_14      fall0_13       vdd            vss            vss  sg13_lv_nmos w=0.75u  l=0.13u  ; bias toward the centre
+xmn_leg0_21      wait0          vdd            fall0_21       vss  sg13_lv_nmos w=0.75u  l=0.13u  ; bias toward the centre
+xmn_leg0_22      fall0_21       vdd            fall0_22       vss  sg13_lv_nmos w=0.75u  l=0.13u  ; bias toward the centre
+xmn_leg0_23      fall0_22       vdd            fall0_23       vss  sg13_lv_nmos w=0.75u  l=0.13u  ; bias toward the centre
 xmn_leg0_24      fall0_23       centre         vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; edge drive against input load
 
 * pull-up
@@ -114,14 +114,5 @@ xmp_buf_replica  ready_replica  all0           vdd            vdd  sg13_lv_pmos 
 xmn_buf_replica  ready_replica  all0           vss            vss  sg13_lv_nmos w=1.5u   l=0.13u  ; fanout about 3
 xmp_out_replica  centre_last    ready_replica  vdd            vdd  sg13_lv_pmos w=3u     l=0.13u  ; mutex request and 2 fF
 xmn_out_replica  centre_last    ready_replica  vss            vss  sg13_lv_nmos w=1u     l=0.13u  ; mutex request and 2 fF
-
-* estimated wire loads
-c_wait14         wait14         vss 2f
-c_wait58         wait58         vss 2f
-c_wait0          wait0          vss 2f
-c_all            all            vss 2f
-c_all0           all0           vss 2f
-c_ready_tree     ready_tree     vss 2f
-c_ready_replica  ready_replica  vss 2f
 
 .ends last_arrival

@@ -2,11 +2,17 @@
 MONARC design notes
 ===================
 
-Each note is a design failure met while the first cut was built, with its
-cause and fix. Figures marked *branch alone* come from scratch decks of one
-``frontend`` with ideal precharge and evaluate drives, an ideal pixel source
-and a two-gate load, at the corner named. Those decks are not kept in the
-project. Every other figure names its bench.
+Each note is a design failure met while the tile was built, with its cause
+and fix. Sections 1 to 6 cover the first cut, whose front end had no
+capacitance on its pixel input. Section 7 covers the front end that
+replaced it, and its attempts at the open rows are counted afresh.
+Figures marked *branch alone* come from scratch decks of one ``frontend``
+with ideal precharge and evaluate drives, an ideal pixel source and a
+two-gate load, at the corner named. Figures marked *line pair* come from a
+scratch deck of two pixel lines, each behind 20 kohm with nine front ends
+(one timed, eight as load), driven by a ``control`` block through a kit
+buffer, at the corner named. Neither deck is kept in the project. Every
+other figure names its bench, and all are from the schematic.
 
 1 Front end
 ===========
@@ -326,3 +332,229 @@ edge to the arrival at VDD/2 is given below in ns (schematic).
 The slowest case is ss at 1.32 V and 85 C, as design review R4 found, and
 it is inside the 23 ns budget. The line's kick at release (note 1.5) makes
 these times shorter than the branch alone from an ideal source.
+
+7 Front end with a capacitive pixel input
+=========================================
+
+The front end was redesigned after the second review. Its pixel input
+carries a 0.49 pF cap_cmim, the drain of the pixel device is held by a
+long cascode, a switch opens at the arrival, and a pMOS-heavy threshold
+stage trips above the cascode's level. The sizes are in
+``cells/frontend.spice``.
+
+7.1 An instance multiplier does not reach a nested cap_cmim
+------------------------------------------------------------
+
+The benches load each pixel line with a second ``frontend`` instance of
+``m=8``. With the MIM on the pixel input, the line pair lifted by 118 mV at
+release with ``m=8`` and by 44 mV with eight separate instances (typical,
+1.2 V). ngspice passes an instance multiplier on to the kit's MOS
+subcircuits, which declare ``m``, but not to ``cap_cmim``, which does not.
+A scratch deck of one 10 um by 10 um cap_cmim inside a subcircuit of
+``m=8`` gave 0.152 pF, and 1.21 pF once the inner line named ``m=1``. Fix:
+both cap_cmim lines of ``frontend.spice`` name ``m=1``, and the line pair
+then gives the same arrival times with ``m=8`` and with separate
+instances (within 0.1 ps). The first cut's load front ends carried only
+one of their eight 6 fF node capacitors, a small error on an 80 fF node.
+
+7.2 Release lift with a capacitive input
+----------------------------------------
+
+With 0.49 pF of cap_cmim on each front end's input the release lift of a
+1.2 V line is 44 mV (``lead`` bench, typical), against 243 mV without it
+(line pair). The plan's 0.5 pF figure holds. The line needs 1 us to settle
+within 0.1 mV behind 20 kohm, so the pixel setup time is now 1 us and the
+generated decks, the ``setup`` and ``energy`` benches wait that long.
+
+7.3 Time step cap
+-----------------
+
+A time step cap of 3 ns moved the 3 mV lead at 1.2 V by 0.02 ps against a
+0.05 ns cap (line pair, typical, ``trtol=1``). The generated decks run with
+a 2 ns cap, so an idle microsecond of line settling costs little. A run of
+the whole tile spends most of its CPU time in the PSP model evaluations:
+one microsecond of the ``lead`` bench took 3,470 Newton iterations and
+about 30 s, whatever the cap.
+
+7.4 Stop switch placement and the trip point
+--------------------------------------------
+
+A first version put an nMOS stop between the node and a 6 um by 0.4 um
+evaluate cascode, with the trip at 0.70 V. The stop, with its gate at VDD,
+acted as a source follower and set the cascode's drain, so the short stop
+device and not the matched cascode decided the drain level. A pMOS stop
+passes the whole node, but then the drain rose to 0.74 V, above the 0.71 V
+trip. In the design the cascode sits on the node and the stop is a plain
+switch under it: the drain holds near 0.59 V at typical with 1.2 V on the
+pixel, and the trip is 0.74 V (line pair). At ss, 1.32 V, 85 C with 0.7 V
+on the pixel the drain sits at 0.78 V and the trip at 0.93 V.
+
+7.5 Energy of the first redesign
+--------------------------------
+
+The first redesign (6 um by 0.4 um cascode, 91 fF node capacitor,
+threshold pMOS 12 um by 0.4 um, four pixel segments of 1.1 um by 2 um) gave
+4.86 ps per mV but 3.96 pJ in the ``energy`` bench, against the 3 pJ row.
+The line pair gave 366 fJ a front end, of which about 126 fJ recharge the
+node and the rest drive the threshold stage and the buffers. About a third
+of the node's charge goes into the pixel drain and channel at release, so
+it does not buy time. The node charge is the pixel current times the
+discharge time, so at a given lead it falls only with the pixel current,
+and a weak threshold nMOS on the node drew crowbar current while the node
+approached the trip. Fix: six pixel segments of 0.8 um by 1.8 um (same gate
+area, 0.56 times the current), the threshold stage of note 7.7, a
+1.5 um by 0.8 um cascode, a buffer chain of fanout three and a smaller last
+stage. The trees and arbiters, once drawn and extracted, add about 0.18 pJ
+to the tile against their estimated wire loads.
+
+7.6 Narrow threshold nMOS
+-------------------------
+
+In the threshold inverter of the first redesign a 0.3 um by 12 um nMOS kept
+the trip high. Mismatch runs of the line pair (12 pairs of front ends at
+equal pixels, typical, with the kit's mismatch models switched off device
+group by device group through ``mm_ok``) gave a branch sigma of 49 ps for
+the threshold stage, 21 ps for the cascode and stop, 18 ps for the pixel
+segments and 13 ps for the buffers. A 4 nm wider nMOS alone moved the
+arrival by 34 ps: the kit's fixed width error on a 0.3 um device changes
+its threshold as well as its current. Fix: note 7.7.
+
+7.7 Floating sense node
+-----------------------
+
+``sense`` is now cleared during precharge and then left floating, and only
+the threshold pMOS (16 um by 0.8 um, four fingers) charges it once the node
+has fallen about one pMOS threshold below VDD. Nothing draws crowbar
+current, the node carries no nMOS gate, and the first buffer's nMOS is
+2 um by 0.3 um so that its own threshold matters less. In 24 pairs of the
+line pair the branch sigma fell from 44.7 ps to 25.4 ps (typical, 1.2 V,
+with a 2.4 um2 cascode and an 8 um node capacitor). Leakage of the open pMOS
+into ``sense`` during a 30 ns evaluation is far below the first buffer's
+threshold.
+
+7.8 Arrival lead at 1.2 V
+-------------------------
+
+The plan budgets at least 5 ps per mV at 1.2 V, typical, in the tile. The
+lead is the discharge time times the pixel device's gm/ID, and the
+discharge time is capped by the 0.7 V case at ss, 1.32 V, 85 C. With the
+drain held at 0.57 to 0.6 V the pixel device works in its linear region
+(gm/ID 1.37 per V at a 0.57 V drain, 1.80 per V at 0.8 V), and its current
+at 1.2 V is 3.7 times that at 0.7 V. A sweep of pixel geometries showed
+gm/ID and that ratio moving together, so the geometry does not change the
+lead at a fixed worst-case discharge. The energy row caps the node charge,
+and through it the discharge time. The attempts are listed below
+(``lead`` bench, typical).
+
+1. Cascode under an nMOS stop, 91 fF node, four 1.1 um by 2 um segments:
+   4.86 ps per mV, 0.7 V discharge 22.6 ns at ss, 1.32 V, 85 C (line pair).
+   The energy row failed (note 7.5).
+2. Six 0.8 um by 1.8 um segments, 44 fF node, the weak threshold nMOS of
+   note 7.6: 4.66 ps per mV, 22.3 ns at ss, 1.32 V, 85 C (line pair),
+   2.94 pJ in the ``energy`` bench with the detectors as schematics.
+3. The floating sense node of note 7.7 with an 8 um node capacitor and a
+   2.4 um2 cascode: 5.13 ps per mV, 22.8 ns at ss, 1.32 V, 85 C (line pair),
+   but 3.08 pJ in the ``energy`` bench.
+
+7.9 Detector spread, further attempts
+-------------------------------------
+
+The trees were tried again against the 5 ps spread budget in a scratch
+harness of both detectors on their own supply (24 to 30 events of the
+``skew`` stimulus, typical, schematic). Spreads are in ps, OR then AND.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Change
+     - Spread
+   * - A
+     - design as it stands
+     - 20.9, 11.97
+   * - B
+     - NOR4 pull-down 3 um, foot 2 um, NOR4 pMOS legs 0.3 um
+     - 24.3, not run
+   * - E1, E2, E4
+     - no foot, NOR4 pull-down 2, 4, 1 um
+     - 18.6, 14.0, 28.0
+   * - E3
+     - NOR4 pull-down 2 um, foot 4 um
+     - 16.5
+   * - F1, F2
+     - no foot and no head, NAND2 pMOS 3 or 1.5 um
+     - 26.7, 33.7
+   * - H1
+     - NOR4 4 um, foot 6 um, NAND2 pMOS and head 3 um, AND pull-ups 0.15 um,
+       legs 1.5 um
+     - 13.6, 14.6
+   * - H2
+     - no foot, NOR4 4 um, NAND2 pMOS 3 um, head 2 um, NOR2 1 and 0.2 um
+     - 12.3, 16.7
+   * - I1, I2
+     - H1 or H2 with skewed output buffers
+     - 12.7, 14.4 and 11.5, 13.8
+
+Stronger first stages (B with a stronger NAND2, G, J, and I1 at slow) did
+not reset their quiet node within the 0.7 ns that the ``skew`` stimulus
+leaves between events. In the NOR4 the foot trades the gain of several
+inputs rising together (4 times the current, 9 ps early even with 4 um
+pull-downs) against the charge each later input draws from the foot node
+(2.5 to 3 ps late per input). In the NAND4 several last inputs ramping
+together in series are 7 to 12 ps late whatever the leg width, and
+staggered ones 3 to 8 ps early. The trial designs drew 15 to 20 % more
+charge than the present trees (301 fC per event for both detectors). None
+was kept. A static two-level tree does not reach 5 ps in this kit with
+these edges.
+
+7.10 Crossing times with seven digits
+-------------------------------------
+
+``meas`` results come back from ngspice with seven significant digits, so
+an absolute crossing time near 1 us resolves only 1 ps and one near 147 ns
+0.1 ps. The ``lead`` bench and the ``skew`` deck now measure each interval
+as a trig-targ difference. With that, the OR edge mismatch of the ``skew``
+bench read 2.013 ps, not the 1.98 ps of note 2.3, so its 2 ps row is
+missed.
+
+8 Layout of the leaves
+======================
+
+The mutex and both detectors are drawn by ``layout/centre.py`` from the
+kit's PCells, with device sizes read from the cell netlists. The mutex is
+drawn once and mirrored. Tree and replica use the same blocks in the same
+orientation, and the arrival inputs are routed to equal length. The
+schematics of the drawn cells lost their estimated wire loads, and
+``signoff/monarc.toml`` simulates their extracted netlists. The table
+below compares them with their schematics (typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Wiring
+     - Slowest input to output, schematic and extracted
+   * - ``mutex``
+     - 165 um2
+     - 21.4 fF
+     - 0.158 and 0.256 ns (lone request to grant)
+   * - ``first_arrival``
+     - 934 um2
+     - 99.3 fF
+     - 204 to 206 and 249 to 254 ps
+   * - ``last_arrival``
+     - 852 um2
+     - 67.7 fF
+     - 153 to 158 and 177 to 185 ps
+
+Equal routed length did not give equal load: the extracted input
+capacitance runs from 3.66 to 5.25 fF in ``first_arrival`` and from 2.78
+to 3.89 fF in ``last_arrival``, and three other routing rules made the path
+balance worse. The extracted AND replica lagged its tree by 43 ps against
+28 ps on the schematic, and the OR spread grew to 29.3 ps with a margin of
+-1.2 ps (``skew`` bench, typical, first run on the extracted detectors).
+The OR replica foot went from 2 to 3 um and the AND replica's tied devices
+from 0.55 to 0.75 um. The ntap of each cell is drawn by hand, because the
+kit's ntap1 PCell notches the buried layer that the DRC deck derives under
+a wide NWell (NBL.a).

@@ -120,13 +120,14 @@ plan and were shown on the schematic.
      - Fix
      - Covered by
    * - P1
-     - Nine front ends load each pixel line. Behind 20 kohm the line settles
-       with a time constant near 25 ns, and no pixel setup time was given,
+     - Nine front ends load each pixel line. Behind 20 kohm the first cut's
+       line settled with a time constant near 25 ns, and no pixel setup time was given,
        so a centre stepped from 0.7 to 1.2 V 10 ns before release is still
        far below its neighbours.
      - serious
-     - A pixel setup time of 400 ns before release is specified for a
-       20 kohm driver. The ``function``, ``resolution`` and ``step`` benches
+     - A pixel setup time before release is specified for a 20 kohm
+       driver: 400 ns for the first cut, 1 us since the pixel input carries
+       its cap_cmim (R10). The ``function`` and ``resolution`` benches
        change the pixels exactly that long before each release.
      - ``setup`` bench: rows ``pixel_setup`` and ``pixel_settling``, and its
        log shows the 10 ns case.
@@ -139,3 +140,68 @@ plan and were shown on the schematic.
        array border are made up with dummy front ends on the same ``ctrl``.
      - ``border`` bench: row ``border_line``, and its log shows the six
        front end case.
+
+4 Third review: the 1.2 V decision
+==================================
+
+The first cut on transistors missed the 3 mV decision at 1.2 V, and the
+plan's front end was revised and reviewed again by one reviewer with
+single-device kit sweeps and arithmetic. The cases found are listed below
+with the runs that now cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The release lift of a 1.2 V line (262 mV with nine front ends) puts
+       the pixel devices deep in their linear region, and a held drain alone
+       gives only 3.9 ps per mV within the speed row.
+     - serious
+     - 0.49 pF of cap_cmim on each front end's pixel input, a 1 us pixel
+       setup time, lead budget 5 ps per mV, line budget set as the
+       movement difference of two lines 3 mV apart.
+     - ``lead`` bench at every corner (rows ``release_lift``,
+       ``line_difference``, ``lead_high``), then ``resolution`` and
+       ``offset``. The lift is 44 mV and the lead 4.66 ps per mV at
+       typical, under its 5 ps budget (design notes 7.6).
+   * - R11
+     - The short evaluate switch reaches the pixel with a gain of 1.16, and
+       the pixel device's current factor and width error over a low gm/ID,
+       which puts the branch near 8 mV.
+     - serious
+     - The lift cut, a matched 1.5 um by 0.8 um cascode on the node with a
+       separate stop switch under it, six pixel segments, a pMOS-set trip.
+     - ``offset_max`` and ``offset_min`` at typical and slow.
+   * - R12
+     - The stop switch saves no node energy at a given lead, and the first
+       cut's logic takes the tile to about 3.7 pJ.
+     - serious
+     - A lower pixel current with a smaller node at the same discharge
+       time, a buffer chain of fanout three.
+     - ``energy`` row at its three patterns (design notes 7.5).
+   * - R13
+     - Time-based confirmations fail samples on the mutex's own offset.
+     - serious
+     - The time estimate only starts the search; the centre steps 0.5 mV
+       at a time until each flag changes, six transients a sample at most.
+     - Unit tests in ``tests/unit/test_flip_point.py``; ``offset`` rows.
+   * - R14
+     - The sign-off and the main job overrun their run times.
+     - moderate
+     - Six transients a sample, a 2 ns step cap outside the races, the
+       offset samples started first.
+     - Timed ``make test`` on 8 and 2 cores and ``make demo``, recorded in
+       the README.
+   * - R15
+     - No bench drives all nine pixels equal.
+     - moderate
+     - Ties resolve to logic levels within 30 ns at every corner; the flags
+       of a flat neighbourhood are stated in the README.
+     - ``tie`` bench at every corner (rows ``tie_resolved`` and
+       ``tie_time``).

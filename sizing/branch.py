@@ -8,20 +8,29 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FRONTEND = ROOT / "cells" / "frontend.spice"
 
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+
 # ----------------------------------------------------------------------------
 # Candidate pixel devices (segments, W um, L um)
 # ----------------------------------------------------------------------------
 
 CANDIDATES = [
-    (1, 0.9, 8.0),
-    (2, 0.9, 4.0),
-    (4, 0.9, 2.0),
-    (8, 0.9, 1.0),
-    (3, 0.6, 4.0),
-    (4, 1.2, 2.0),
-    (6, 1.2, 1.0),
-    (2, 1.8, 2.0),
+    (4, 0.8, 2.7),
+    (8, 0.8, 1.35),
+    (6, 0.6, 2.4),
+    (6, 1.2, 1.2),
+    (4, 1.2, 1.8),
+    (3, 1.6, 1.8),
+    (8, 1.0, 1.8),
 ]
+
+def stack_key(stack, design):
+    """Table key of a pixel geometry under the design's own cascode and stop switch."""
+    cascode, stop = design["cascode"], design["stop"]
+    return (f"{stack[0]}x{stack[1]:g}x{stack[2]:g}+{cascode['width']:g}/{cascode['length']:g}"
+            f"+{stop['width']:g}/{stop['length']:g}/{stop['fingers']}")
+
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
@@ -52,7 +61,7 @@ def subckt_lines(path, name):
     inside, body = False, []
     for line in lines:
         words = line.split()
-        if words[0].lower() == ".subckt" and words[1].lower() == name:
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
             inside = True
             body.append(line)
         elif inside and words[0].lower() == ".ends":
@@ -73,6 +82,8 @@ def instance(line):
             parameters[key.lower()] = number(value)
         else:
             positional.append(word.lower())
+    if len(positional) < 2:
+        raise ValueError(f"cannot read the instance '{line}'")
     return words[0].lower(), positional[:-1], positional[-1], parameters
 
 
@@ -80,54 +91,90 @@ def instance(line):
 # Front end reader
 # ----------------------------------------------------------------------------
 
+def only(devices, what, path):
+    if len(devices) != 1:
+        names = ", ".join(d[0] for d in devices) or "none"
+        raise ValueError(f"{path}: expected one {what}, found {names}")
+    return devices[0]
+
+
+def size(device):
+    """W (all fingers and copies), L and finger count in um."""
+    parameters = device[3]
+    if "w" not in parameters or "l" not in parameters:
+        raise ValueError(f"{device[0]}: no w or l")
+    return {"width": microns(parameters["w"] * parameters.get("m", 1.0)),
+            "length": microns(parameters["l"]),
+            "fingers": int(parameters.get("ng", 1))}
+
+
 def read_frontend(path=FRONTEND):
-    """Return the pixel stack, node capacitor and threshold inverter sizes in um."""
+    """Sizes in um and the nets of the pixel branch and threshold stage."""
     body = subckt_lines(path, "frontend")
-    ports = body[0].split()[2:]
-    pixel = ports[2].lower()
+    ports = [word.lower() for word in body[0].split()[2:]]
+    if len(ports) != 7:
+        raise ValueError(f"{path}: frontend has {len(ports)} ports, not 7")
+    vdd, vss, pixel, _, evaluate = ports[:5]
     devices = [instance(line) for line in body[1:] if line[0].lower() == "x"]
-    others = [line.split()[0] for line in body[1:] if line[0].lower() not in "x"]
+    wires = [line.split() for line in body[1:] if line[0].lower() == "c"]
+    others = [line.split()[0] for line in body[1:] if line[0].lower() not in "xc"]
+    mos = [d for d in devices if d[2] in (NMOS, PMOS)]
+    if any(len(d[1]) != 4 for d in mos):
+        raise ValueError(f"{path}: a MOS instance without four nodes")
 
+    # capacitors: one on the pixel input, one on the node
     capacitors = [d for d in devices if d[2] == "cap_cmim"]
-    if len(capacitors) != 1:
-        raise ValueError(f"{path}: expected one cap_cmim, found {len(capacitors)}")
-    node = capacitors[0][1][0]
-    cap = capacitors[0][3]
+    pixel_cap = only([d for d in capacitors if d[1][0] == pixel], f"cap_cmim on {pixel}", path)
+    node_cap = only([d for d in capacitors if d[1][0] != pixel], "node cap_cmim", path)
+    node = node_cap[1][0]
 
-    segments = [d for d in devices if d[2] == "sg13_lv_nmos" and d[1][1] == pixel]
-    if not segments:
-        raise ValueError(f"{path}: no nMOS gated by {pixel}")
-    sizes = {(d[3]["w"], d[3]["l"], d[3].get("m", 1.0)) for d in segments}
+    # cascode on the node, stop switch under it
+    cascode = only([d for d in mos if d[2] == NMOS and d[1][1] == evaluate],
+                   f"nMOS gated by {evaluate}", path)
+    if cascode[1][0] != node:
+        raise ValueError(f"{path}: cascode {cascode[0]} has its drain off {node}")
+    stop = only([d for d in mos if d[2] == NMOS and d[1][0] == cascode[1][2]],
+                f"stop switch under {cascode[0]}", path)
+    if stop[1][1] in (pixel, evaluate, node):
+        raise ValueError(f"{path}: stop switch {stop[0]} is gated by {stop[1][1]}")
+    drain = stop[1][2]
+
+    # pixel segments, a chain from the drain to vss
+    segments = [d for d in mos if d[2] == NMOS and d[1][1] == pixel]
+    chain, net = [], drain
+    while net != vss:
+        step = [d for d in segments if d[1][0] == net]
+        if len(step) != 1:
+            raise ValueError(f"{path}: pixel segments do not form one chain from {drain} to {vss}")
+        chain.append(step[0])
+        net = step[0][1][2]
+    if len(chain) != len(segments):
+        raise ValueError(f"{path}: {len(segments) - len(chain)} pixel nMOS off the chain")
+    sizes = {tuple(size(d).values()) for d in chain}
     if len(sizes) != 1:
         raise ValueError(f"{path}: pixel segments of unequal size {sorted(sizes)}")
-    width, length, multiplier = sizes.pop()
+    segment = size(chain[0])
 
-    evaluate = ports[4].lower()
-    switches = [d for d in devices if d[2] == "sg13_lv_nmos" and d[1][1] == evaluate]
-    if len(switches) != 1:
-        raise ValueError(f"{path}: expected one evaluate switch, found {len(switches)}")
-    switch = switches[0][3]
+    # threshold stage: one pMOS on the node, nothing else gated by it
+    gated = [d for d in mos if d[1][1] == node]
+    if any(d[2] != PMOS for d in gated):
+        raise ValueError(f"{path}: an nMOS gated by {node}, the threshold stage is not a lone pMOS")
+    trip = only(gated, f"pMOS gated by {node}", path)
+    if trip[1][2] != vdd:
+        raise ValueError(f"{path}: threshold pMOS {trip[0]} has its source off {vdd}")
+    sense = trip[1][0]
 
-    inverter = [d for d in devices if d[1][1] == node and d[1][0] != node]
-    nmos = [d for d in inverter if d[2] == "sg13_lv_nmos"]
-    pmos = [d for d in inverter if d[2] == "sg13_lv_pmos"]
-    if len(nmos) != 1 or len(pmos) != 1:
-        raise ValueError(f"{path}: expected one threshold inverter on {node}")
-
-    # other devices in the discharge path (a source resistor, say) are listed
-    # so the report can say they were not modelled
-    resistors = [d[0] for d in devices if d[2].startswith("rp")]
     return {
-        "segments": len(segments),
-        "width": microns(width * multiplier),
-        "length": microns(length),
-        "switch_width": microns(switch["w"] * switch.get("m", 1.0)),
-        "switch_length": microns(switch["l"]),
-        "cap_width": microns(cap["w"]),
-        "cap_length": microns(cap["l"]),
-        "inverter_wn": microns(nmos[0][3]["w"] * nmos[0][3].get("m", 1.0)),
-        "inverter_ln": microns(nmos[0][3]["l"]),
-        "inverter_wp": microns(pmos[0][3]["w"] * pmos[0][3].get("m", 1.0)),
-        "inverter_lp": microns(pmos[0][3]["l"]),
-        "unmodelled": resistors + others,
+        "nets": {"vdd": vdd, "vss": vss, "node": node, "drain": drain, "sense": sense},
+        "segments": len(chain),
+        "width": segment["width"],
+        "length": segment["length"],
+        "node_cap": size(node_cap),
+        "pixel_cap": size(pixel_cap),
+        "cascode": size(cascode),
+        "stop": size(stop),
+        "trip": size(trip),
+        "sense_devices": [d for d in mos if sense in d[1]],
+        "sense_wire_f": sum(number(w[3]) for w in wires if sense in (w[1].lower(), w[2].lower())),
+        "unmodelled": others,
     }

@@ -12,10 +12,10 @@ import branch
 import spice
 
 LENGTHS = [0.13, 0.5, 1.0, 2.0, 8.0]
-VGS = (0.30, 1.20, 0.01)
+VGS = (0.15, 1.20, 0.01)
 VDS_STEP = 0.01
 STACK_VGS = (0.30, 1.30, 0.01)
-STACK_VDS = (0.30, 1.35, 0.05)
+STACK_VDS = (0.30, 1.35, 0.02)
 
 INVERTER_WN = [0.5, 1.0, 2.0, 4.0]
 INVERTER_LOAD_FF = [2, 5, 10, 20]
@@ -35,6 +35,12 @@ def grid(start, stop, step):
 SWITCH_GATES = [1.08, 1.20, 1.32]
 
 
+def all_lengths(design):
+    """Standard lengths plus the cascode's and the threshold pMOS's own."""
+    own = [design["cascode"]["length"], design["trip"]["length"]]
+    return sorted(set(LENGTHS + own))
+
+
 def stack_list(design):
     stacks = list(branch.CANDIDATES)
     own = (design["segments"], design["width"], design["length"])
@@ -43,9 +49,38 @@ def stack_list(design):
     return stacks
 
 
-def stack_key(stack, design):
-    return (f"{stack[0]}x{stack[1]:g}x{stack[2]:g}"
-            f"+{design['switch_width']:g}/{design['switch_length']:g}")
+def mos(name, drain, gate, source, bulk, model, width, length, fingers=1):
+    line = f"{name} {drain} {gate} {source} {bulk} {model} w={width:g}u l={length:g}u"
+    return line + (f" ng={fingers}" if fingers > 1 else "")
+
+
+def segment_lines(prefix, top, gate, stack):
+    segments, width, length = stack
+    lines = []
+    for j in range(segments):
+        drain = top if j == 0 else f"{prefix}_{j}"
+        source = "0" if j == segments - 1 else f"{prefix}_{j + 1}"
+        lines.append(mos(f"x{prefix}_{j}", drain, gate, source, 0, branch.NMOS, width, length))
+    return lines
+
+
+def sense_lines(design):
+    """Devices on sense, with the other nets at their levels just before the trip.
+
+    The node and every net driven by a sense gate sit at VDD, every other net
+    at 0 V.
+    """
+    nets = design["nets"]
+    driven = {d[1][0] for d in design["sense_devices"] if d[1][1] == nets["sense"]}
+    level = {nets["sense"]: "sense", nets["vdd"]: "vdd", nets["node"]: "vdd"}
+    level.update({net: "vdd" for net in driven})
+    lines = []
+    for name, nodes, model, parameters in design["sense_devices"]:
+        mapped = " ".join(level.get(net, "0") for net in nodes)
+        values = " ".join(f"{key}={value:g}" for key, value in parameters.items())
+        lines.append(f"{name} {mapped} {model} {values}")
+    lines.append(f"c_sense_wire sense 0 {design['sense_wire_f']:g}")
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -53,53 +88,62 @@ def stack_key(stack, design):
 # ----------------------------------------------------------------------------
 
 def device_deck(corner, stacks, design):
+    lengths = all_lengths(design)
+    cascode, stop = design["cascode"], design["stop"]
     lines = ["* device and stack sweeps", spice.model_lines(corner)]
 
     # single devices, W = 1 um, VDS = 0.6 V
     lines += ["vgn gn 0 0.6", "vdn dn 0 0.6", "vsp sp 0 0.6", "vdp sp dp 0.6"]
-    for k, length in enumerate(LENGTHS):
+    for k, length in enumerate(lengths):
         lines.append(f"vmn{k} dn dn{k} 0")
-        lines.append(f"xn{k} dn{k} gn 0 0 sg13_lv_nmos w=1u l={length}u")
+        lines.append(mos(f"xn{k}", f"dn{k}", "gn", 0, 0, branch.NMOS, 1, length))
         lines.append(f"vmp{k} dp{k} dp 0")
-        lines.append(f"xp{k} dp{k} 0 sp sp sg13_lv_pmos w=1u l={length}u")
+        lines.append(mos(f"xp{k}", f"dp{k}", 0, "sp", "sp", branch.PMOS, 1, length))
 
-    # evaluate switch over series stacks, one instance a segment
+    # branches: cascode and stop switch over the series segments
     lines += ["vgs gs 0 0.7", "vds ds 0 0.6", "vsw sw 0 1.2"]
-    for k, (segments, width, length) in enumerate(stacks):
-        lines.append(f"vms{k} ds s{k}_d 0")
-        lines.append(f"xsw{k} s{k}_d sw s{k}_0 0 sg13_lv_nmos "
-                     f"w={design['switch_width']}u l={design['switch_length']}u")
-        for j in range(segments):
-            below = "0" if j == segments - 1 else f"s{k}_{j + 1}"
-            lines.append(f"xs{k}_{j} s{k}_{j} gs {below} 0 sg13_lv_nmos w={width}u l={length}u")
+    for k, stack in enumerate(stacks):
+        lines.append(f"vmb{k} ds b{k}_n 0")
+        lines.append(mos(f"xc{k}", f"b{k}_n", "sw", f"b{k}_c", 0, branch.NMOS,
+                         cascode["width"], cascode["length"], cascode["fingers"]))
+        lines.append(mos(f"xt{k}", f"b{k}_c", "sw", f"b{k}_0", 0, branch.NMOS,
+                         stop["width"], stop["length"], stop["fingers"]))
+        lines += segment_lines(f"b{k}", f"b{k}_0", "gs", stack)
 
-    start, stop, step = VGS
-    n_currents = " ".join(f"i(vmn{k})" for k in range(len(LENGTHS)))
-    p_currents = " ".join(f"i(vmp{k})" for k in range(len(LENGTHS)))
-    s_currents = " ".join(f"i(vms{k})" for k in range(len(stacks)))
+    # pixel segments alone, drain on ds
+    for k, stack in enumerate(stacks):
+        lines.append(f"vmp_s{k} ds p{k}_0 0")
+        lines += segment_lines(f"p{k}", f"p{k}_0", "gs", stack)
+
+    start, stop_v, step = VGS
+    n_currents = " ".join(f"i(vmn{k})" for k in range(len(lengths)))
+    p_currents = " ".join(f"i(vmp{k})" for k in range(len(lengths)))
+    b_columns = " ".join(f"i(vmb{k}) v(b{k}_0)" for k in range(len(stacks)))
+    s_currents = " ".join(f"i(vmp_s{k})" for k in range(len(stacks)))
+    sweep = "dc vgs {} {} {} vds {} {} {}".format(*STACK_VGS, *STACK_VDS)
     lines += [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"dc vgn {start} {stop} {step} vdn {0.6 - VDS_STEP} {0.6 + VDS_STEP} {VDS_STEP}",
+        f"dc vgn {start} {stop_v} {step} vdn {0.6 - VDS_STEP} {0.6 + VDS_STEP} {VDS_STEP}",
         f"wrdata nmos.txt {n_currents}",
-        f"dc vsp {start} {stop} {step} vdp {0.6 - VDS_STEP} {0.6 + VDS_STEP} {VDS_STEP}",
+        f"dc vsp {start} {stop_v} {step} vdp {0.6 - VDS_STEP} {0.6 + VDS_STEP} {VDS_STEP}",
         f"wrdata pmos.txt {p_currents}",
+        sweep,
+        f"wrdata pixel.txt {s_currents}",
     ]
     for gate in SWITCH_GATES:
         lines += [
             f"alter vsw dc = {gate}",
-            "dc vgs {} {} {} vds {} {} {}".format(*STACK_VGS, *STACK_VDS),
-            f"wrdata stacks_{gate * 100:.0f}.txt {s_currents}",
+            sweep,
+            f"wrdata stacks_{gate * 100:.0f}.txt {b_columns}",
         ]
-    lines += [        ".endc",
-        ".end",
-    ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def charge_deck(corner):
+def charge_deck(corner, design):
     vdd = spice.CORNERS[corner]["vdd"]
     side = CAP_SIDE
     return "\n".join([
@@ -115,12 +159,15 @@ def charge_deck(corner):
         "xn 0 gn 0 0 sg13_lv_nmos w=1u l=1u",
         "vmp ramp gp 0",
         "xp 0 gp vdd vdd sg13_lv_pmos w=1u l=1u",
+        # the front end's own sense node on the same ramp
+        "vms ramp sense 0",
+        *sense_lines(design),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 5p {2 + CHARGE_RAMP_NS}n",
-        "wrdata charge.txt v(ramp) i(vmc) i(vmn) i(vmp)",
+        "wrdata charge.txt v(ramp) i(vmc) i(vmn) i(vmp) i(vms)",
         ".endc",
         ".end",
     ]) + "\n"
@@ -168,14 +215,14 @@ def inverter_deck(corner, ramp):
 # Reduction
 # ----------------------------------------------------------------------------
 
-def device_table(path):
+def device_table(path, lengths):
     """gm/ID, ID/W and gm/gds at VDS = 0.6 V for each length."""
     data = spice.read_wrdata(path)
     vgs = grid(*VGS)
     table = {"vgs": vgs.tolist()}
-    for k, length in enumerate(LENGTHS):
-        current = np.abs(data[[n for n in data if n.endswith(f"vmn{k})") or n.endswith(f"vmp{k})")][0]])
-        current = current.reshape(3, len(vgs))
+    kind = "vmn" if "i(vmn0)" in data else "vmp"
+    for k, length in enumerate(lengths):
+        current = np.abs(data[f"i({kind}{k})"]).reshape(3, len(vgs))
         low, mid, high = current
         gm = np.gradient(mid, vgs)
         gds = (high - low) / (2 * VDS_STEP)
@@ -191,20 +238,34 @@ def device_table(path):
 
 
 def stack_table(folder, stacks, design):
-    """Branch current against pixel and node voltage, for each evaluate gate level."""
+    """Branch current and held drain against pixel and node voltage, for each
+    evaluate level, and the pixel segments' current against their own drain."""
     vgs = grid(*STACK_VGS)
     vds = grid(*STACK_VDS)
-    table = {"vgs": vgs.tolist(), "vds": vds.tolist()}
+    shape = (len(vds), len(vgs))
+    table = {"vgs": vgs.tolist(), "vds": vds.tolist(), "pixel": {}}
+
+    def positive(values, path, what):
+        if values.shape != shape or np.any(values <= 0):
+            raise ValueError(f"{path}: non-positive or missing {what}")
+        return values.tolist()
+
+    path = folder / "pixel.txt"
+    data = spice.read_wrdata(path)
+    for k, stack in enumerate(stacks):
+        table["pixel"][branch.stack_key(stack, design)] = positive(
+            np.abs(data[f"i(vmp_s{k})"]).reshape(shape), path, f"pixel current {k}")
+
     for gate in SWITCH_GATES:
         path = folder / f"stacks_{gate * 100:.0f}.txt"
         data = spice.read_wrdata(path)
         by_stack = {}
         for k, stack in enumerate(stacks):
-            column = [n for n in data if n.endswith(f"vms{k})")][0]
-            current = np.abs(data[column]).reshape(len(vds), len(vgs))
-            if np.any(current <= 0):
-                raise ValueError(f"{path}: non-positive current for {stack_key(stack, design)}")
-            by_stack[stack_key(stack, design)] = current.tolist()
+            key = branch.stack_key(stack, design)
+            by_stack[key] = {
+                "current": positive(np.abs(data[f"i(vmb{k})"]).reshape(shape), path, f"current {key}"),
+                "drain": positive(data[f"v(b{k}_0)"].reshape(shape), path, f"drain {key}"),
+            }
         table[f"{gate:.2f}"] = by_stack
     return table
 
@@ -225,8 +286,12 @@ def charge_table(path):
     levels = np.round(np.arange(0, CHARGE_TOP + 0.025, 0.05), 4)
     q_n = np.interp(levels, ramp[on_ramp], charge("i(vmn)")[on_ramp]) / GATE_AREA
     q_p = np.interp(levels, ramp[on_ramp], charge("i(vmp)")[on_ramp]) / GATE_AREA
+    q_sense = np.interp(levels, ramp[on_ramp], charge("i(vms)")[on_ramp])
+    if not 1e-15 < q_sense[levels == 0.6][0] / 0.6 < 100e-15:
+        raise ValueError(f"{path}: sense capacitance {q_sense[levels == 0.6][0] / 0.6:.3g} F is implausible")
     return {"cmim_per_um2": cap, "gate_v": levels.tolist(),
-            "gate_q_n_per_um2": q_n.tolist(), "gate_q_p_per_um2": q_p.tolist()}
+            "gate_q_n_per_um2": q_n.tolist(), "gate_q_p_per_um2": q_p.tolist(),
+            "sense_q": q_sense.tolist()}
 
 
 def delay_table(logs):
@@ -256,19 +321,20 @@ def main():
     for corner in spice.CORNERS:
         folder = spice.BUILD / corner
         jobs.append((device_deck(corner, stacks, design), folder / "devices"))
-        jobs.append((charge_deck(corner), folder / "charge"))
+        jobs.append((charge_deck(corner, design), folder / "charge"))
         for k, ramp in enumerate(RAMP_NS):
             jobs.append((inverter_deck(corner, ramp), folder / f"inverter{k}"))
     logs = dict(zip([str(job[1]) for job in jobs], spice.run_all(jobs)))
 
-    tables = {"lengths": LENGTHS, "stacks": [list(s) for s in stacks], "corners": {}}
+    lengths = all_lengths(design)
+    tables = {"lengths": lengths, "stacks": [list(s) for s in stacks], "corners": {}}
     for corner in spice.CORNERS:
         folder = spice.BUILD / corner
         inverter_logs = [logs[str(folder / f"inverter{k}")] for k in range(len(RAMP_NS))]
         tables["corners"][corner] = {
             "setting": spice.CORNERS[corner],
-            "nmos": device_table(folder / "devices" / "nmos.txt"),
-            "pmos": device_table(folder / "devices" / "pmos.txt"),
+            "nmos": device_table(folder / "devices" / "nmos.txt", lengths),
+            "pmos": device_table(folder / "devices" / "pmos.txt", lengths),
             "stacks": stack_table(folder / "devices", stacks, design),
             "charge": charge_table(folder / "charge" / "charge.txt"),
             "inverter": delay_table(inverter_logs),
@@ -281,7 +347,7 @@ def main():
           f"{'ID/W n @1.2 uA':>15} {'gm/gds n @1.2':>14}")
     for corner, table in tables["corners"].items():
         vgs = np.array(table["nmos"]["vgs"])
-        for length in LENGTHS:
+        for length in lengths:
             row = table["nmos"][f"{length:g}"]
             at = {v: int(np.argmin(np.abs(vgs - v))) for v in (0.7, 1.2)}
             print(f"{corner:8} {length:5g} {row['gm_id'][at[0.7]]:13.2f} {row['gm_id'][at[1.2]]:13.2f} "

@@ -42,13 +42,15 @@ the project's own configuration.
 
 | Rule | Value | Bench |
 |---|---|---|
-| Pixel setup time before `ctrl` rises, 20 kohm driver, nine front ends per line | 400 ns | `setup` |
+| Pixel setup time before `ctrl` rises, 20 kohm driver, nine front ends per line | 1 us | `setup` |
 | Front ends on every pixel line, border lines made up with dummy front ends on the same `ctrl` | 9 | `border` |
 
-Each pixel line carries nine front ends (about 1.3 pF with its 10 fF of
-wire), so a 20 kohm driver settles with a time constant near 25 ns. A line at
-the array border with only six front ends is lifted differently at release,
-which moved a 5 mV decision at 0.7 V by about 300 ps in the `border` bench.
+Each front end carries 0.49 pF of cap_cmim on its pixel input, so a pixel
+line with nine front ends holds about 5.4 pF and a 20 kohm driver settles
+with a time constant near 110 ns. The capacitance holds the lift of a line at
+release, when the pixel devices give back part of their channel charge, to
+about 45 mV at 1.2 V. A line at the array border with fewer front ends is
+lifted differently at release, so it must be made up with dummy front ends.
 
 ## 3 Results
 
