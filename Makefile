@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/monarc.toml
-DRAWN   := signoff/mutex.toml signoff/first_arrival.toml signoff/last_arrival.toml
+DRAWN   := signoff/mutex.toml signoff/first_arrival.toml signoff/last_arrival.toml signoff/frontend.toml
 PYTHON  ?= python3
 JOBS    ?=
 
@@ -61,13 +61,13 @@ layout:
 	$(PYTHON) layout/centre.py
 
 layout-check: layout
-	@for config in $(DRAWN); do signoff run $$config || exit $$?; done
+	@for config in $(DRAWN); do signoff run $$config $(if $(JOBS),-j $(JOBS)) || exit $$?; done
 
 # ----------------------------------------------------------------------------
 # Short benches at the crossed corners of benches/crossed.toml
 # ----------------------------------------------------------------------------
 
-crossed:
+crossed: layout
 	bash benches/crossed.sh
 
 # ----------------------------------------------------------------------------

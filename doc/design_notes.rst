@@ -455,6 +455,14 @@ and through it the discharge time. The attempts are listed below
 3. The floating sense node of note 7.7 with an 8 um node capacitor and a
    2.4 um2 cascode: 5.13 ps per mV, 22.8 ns at ss, 1.32 V, 85 C (line pair),
    but 3.08 pJ in the ``energy`` bench.
+4. The design as it stands (7 um node capacitor, 1.2 um2 cascode, smaller
+   last buffer): 4.24 ps per mV, 19.3 ns at ss, 1.32 V, 85 C (line pair),
+   2.92 pJ in the ``energy`` bench with the detectors and arbiters
+   extracted. The row stays open.
+
+The lead is bought with node charge, and the energy row, judged with the
+extracted detectors, leaves about 0.1 pJ. More lead needs a cheaper
+detector or a cheaper buffer chain first.
 
 7.9 Detector spread, further attempts
 -------------------------------------
@@ -558,3 +566,48 @@ The OR replica foot went from 2 to 3 um and the AND replica's tied devices
 from 0.55 to 0.75 um. The ntap of each cell is drawn by hand, because the
 kit's ntap1 PCell notches the buried layer that the DRC deck derives under
 a wide NWell (NBL.a).
+
+9 Crossed corners
+=================
+
+The locked corners pair the slow process with a low supply and cold, and
+the fast one with a high supply and hot. ``make crossed`` runs each block's
+shortest bench once at the crossings that the specification's ranges also
+allow, from the configuration ``benches/crossed.toml``, which repeats the
+locked limits where a bench has one and is not part of the sign-off. The
+discharge of one front end on a pixel line with nine front ends, from the
+evaluate edge to the arrival at VDD/2, is given below in ns (``discharge``
+bench, schematic front end).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Pixel 0.7 V
+     - Pixel 1.2 V
+   * - ss, 1.32 V, -20 C
+     - 20.15
+     - 4.92
+   * - ss, 1.08 V, 85 C
+     - 20.40
+     - 7.56
+   * - ff, 1.32 V, -20 C
+     - 8.12
+     - 2.72
+   * - ff, 1.08 V, 85 C
+     - 8.00
+     - 3.89
+   * - ss with bcs capacitors and resistors
+     - 18.50
+     - 5.86
+   * - ff with wcs capacitors and resistors
+     - 8.70
+     - 3.46
+
+Every crossing discharges within the 23 ns budget, and the slowest is ss,
+1.08 V, 85 C at 0.7 V. An earlier run of the ``skew`` bench on schematic
+detectors met its margin rows at ss, 1.32 V, -20 C (OR 0.61 ps, AND
+14.37 ps) and ss, 1.08 V, 85 C (OR 7.75 ps, AND 16.30 ps, OR edge mismatch
+4.7 ps). The ``skew``, ``speed`` and ``testmode`` benches have not been run
+at the crossings on the present cells; ``make crossed`` runs them (about two
+hours of CPU time).

@@ -53,6 +53,7 @@ TRACK_END     = 0.20    # past the last via on a track
 TRACK_GAP     = 0.30    # between two tracks in line
 BAR           = 0.26    # diffusion bar between neighbours
 M1_SPACE      = 0.18    # M1.b
+M2_SPACE      = 0.21    # M2.b
 PITCH         = 0.52    # WIRE, then M2.b between two via pads
 GATE_OVERHANG = 0.18    # Gat.c, drawn by the PCell
 SLOT_MARGIN   = 0.04
@@ -490,6 +491,13 @@ def draw_rows(cell, kit, slots, reach=None, equal=(), apart=(), taps=(), rails=(
             columns += list(found.values())
     straps = [Terminal(net, strap_x[net], "top" if net == top_rail else "bottom", False) for net in rails if net in tied]
 
+    # Devices of unlike length in one slot can bring two columns closer than
+    # M2.b, which the uniform pitch never does.
+    places_x = sorted({column.x for column in columns + straps})
+    crowded = [(a, b) for a, b in zip(places_x, places_x[1:]) if b - a < WIRE + M2_SPACE - 1e-6]
+    if crowded:
+        raise RuntimeError(f"{cell.name}: columns at x = {crowded[0][0]:.3f} and {crowded[0][1]:.3f} are too close")
+
     # tracks
     places = {}
     for column in columns + straps:
@@ -802,10 +810,11 @@ def last_arrival(library, kit):
 FRONTEND_BOTTOM = ("xmn_pix6", "xmn_pix5", "xmn_pix4", "xmn_pix3", "xmn_pix2", "xmn_pix1", "xmn_stop", "xmn_eval",
                    "xmn_test", "xmn_clear", "xmn_inv_pre", "xmn_b1_foot", "xmn_b1", "xmn_b2", "xmn_b3", "xmn_b4_1",
                    "xmn_b4_2")
-FRONTEND_TOP    = ("xmp_th_1", "xmp_th_2", "xmp_th_3", "xmp_th_4", "xmp_latch", None, "xmp_pre", None,
-                   None, None, "xmp_inv_pre", "xmp_b1", "xmp_reset", "xmp_b2", "xmp_b3", "xmp_b4_1",
+FRONTEND_TOP    = ("xmp_th_1", "xmp_th_2", "xmp_th_3", "xmp_th_4", "xmp_latch", "xmp_b1", "xmp_pre", None,
+                   None, None, "xmp_inv_pre", "xmp_reset", None, "xmp_b2", "xmp_b3", "xmp_b4_1",
                    "xmp_b4_2")
 FRONTEND_PORTS  = ("pixel", "precharge_n", "evaluate", "force", "arrival")
+FRONTEND_QUIET  = ("node", "sense", "pixel")    # no two on neighbouring tracks
 ISLAND          = snap(TOP_VIA + 2 * TOP_VIA_M5)
 PLATE_INSET     = 0.95    # TopMetal1 top plate inside the Metal5 bottom plate
 STACK_EVERY     = 2.0
@@ -825,7 +834,7 @@ def frontend(library, kit):
     reach = {"pixel": {pixel_x}, **{net: set() for net in FRONTEND_PORTS if net != "pixel"}}
     x0 = snap(pixel_x + PITCH)
     taps = [snap(x0 + index * 8.0) for index in range(8)]
-    trial = draw_rows(gdstk.Cell("trial"), kit, slots, reach=reach, x0=x0, packed=True)
+    trial = draw_rows(gdstk.Cell("trial"), kit, slots, reach=reach, apart=FRONTEND_QUIET, x0=x0, packed=True)
     taps = [x for x in taps if x + RAIL < trial.width]
 
     # node island on the first node column clear of the pixel cap
@@ -838,7 +847,7 @@ def frontend(library, kit):
     node_plate = snap(node_x + ISLAND / 2 + 3 * M5_SPACE)
 
     cell = gdstk.Cell("frontend")
-    rows = draw_rows(cell, kit, slots, reach=reach, taps=taps, x0=x0, packed=True)
+    rows = draw_rows(cell, kit, slots, reach=reach, apart=FRONTEND_QUIET, taps=taps, x0=x0, packed=True)
 
     # capacitors
     for capacitor, left, x in ((pixel_cap, pixel_plate, pixel_x), (node_cap, node_plate, node_x)):
@@ -867,7 +876,12 @@ def frontend(library, kit):
 
 def top_plate_down(cell, x, y, plate):
     """Take a cap's top plate from TopMetal1 down to the Metal1 track at (x, y)."""
-    via_stack(cell, x, y, 1, 4, pad=LONE_PAD)
+    # A Metal2 pad no wider than a column, to keep M2.b to the next column
+    stretch = LONE_PAD * LONE_PAD / VIA_PAD
+    square(cell, "via1", x, y, VIA)
+    box(cell, "metal2", x - VIA_PAD / 2, y - stretch / 2, x + VIA_PAD / 2, y + stretch / 2)
+    square(cell, "via2", x, y, VIA)
+    via_stack(cell, x, y, 3, 4, pad=LONE_PAD)
     square(cell, "via4", x, y, VIA)
     square(cell, "metal5", x, y, ISLAND)
     square(cell, "topvia1", x, y, TOP_VIA)
