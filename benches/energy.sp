@@ -98,7 +98,7 @@ foreach pattern 1 2 3
   end
   reset
   save v(supply) i(v_supply) v(xfix.ctrl) i(v.xfix.v_ctrl_meter)
-  tran 0.1n 1071n 0 1n
+  tran 0.1n 1071n 0 0.5n
 
   * a failed measurement keeps its old value, so each starts from a value that fails the row
   let supply_pre = 1
@@ -115,6 +115,13 @@ foreach pattern 1 2 3
   let evaluation_pj = (supply_eval + ctrl_eval) * 1e12
   let total_pj = precharge_pj + evaluation_pj
   echo "pattern $pattern: precharge $&precharge_pj pJ, evaluation $&evaluation_pj pJ, cycle $&total_pj pJ"
+
+  * a transient that stops early integrates a short window, so it fails the row
+  let finished = time[length(time) - 1]
+  if finished < 1070e-9
+    echo "pattern $pattern: the transient stopped at $&finished s, no figure"
+    let total_pj = 1000
+  end
   if total_pj > energy_pj
     let energy_pj = total_pj
     let worst = $pattern

@@ -405,7 +405,16 @@ approached the trip. Fix: six pixel segments of 0.8 um by 1.8 um (same gate
 area, 0.56 times the current), the threshold stage of note 7.7, a
 1.5 um by 0.8 um cascode, a buffer chain of fanout three and a smaller last
 stage. The trees and arbiters, once drawn and extracted, add about 0.18 pJ
-to the tile against their estimated wire loads.
+to the tile against their estimated wire loads. The ``energy`` bench gives
+2.92 pJ (all pixels at 1.2 V; 1.48 pJ precharge, 1.44 pJ evaluation), 2.81
+and 2.86 pJ for the other two patterns, and 0.37 pJ with every pixel at 0 V
+(control, evaluate and precharge drives).
+
+In the first whole run on the extracted detectors the transient of the
+0.7 V pattern stopped with "timestep too small" at 1053.8 ns, and the bench
+still reported the other patterns' worst. The step cap of the ``energy``
+deck went from 1 ns to 0.5 ns, which runs all three patterns through, and a
+pattern whose transient stops early now fails the row.
 
 7.6 Narrow threshold nMOS
 -------------------------
@@ -524,6 +533,27 @@ an absolute crossing time near 1 us resolves only 1 ps and one near 147 ns
 as a trig-targ difference. With that, the OR edge mismatch of the ``skew``
 bench read 2.013 ps, not the 1.98 ps of note 2.3, so its 2 ps row is
 missed.
+
+7.11 Decision offset at 1.2 V
+-----------------------------
+
+The ``offset`` bench now steps the centre 0.5 mV at a time from a time-based
+estimate until each flag changes, six transients a sample at most. The
+attempts on the redesigned front end are listed below.
+
+1. The design as it stands, 80 samples of the ``signoff run`` of
+   ``make test`` on a clean clone (front end as a schematic, detectors and
+   arbiters extracted). At typical 31 of 40 samples gave figures, with a
+   sigma of 7.9 mV for the maximum (mean +4.3 mV) and 8.0 mV for the minimum
+   (mean -5.9 mV). At slow 23 of 40 gave figures, with 10.0 and 10.0 mV.
+   The other samples had a flip beyond 25 mV or did not bracket one within
+   six transients.
+
+The branch alone accounts for about 5 to 6 mV at typical (note 7.7), and
+the maximum of eight neighbours adds about 0.6 of that again. The rest
+comes from the detectors and arbiters, whose drawn devices are at minimum
+length. The negative mean of the minimum flip point is the AND tree's lag
+with eight inputs together against a replica bias of 10.3 ps.
 
 8 Layout of the leaves
 ======================

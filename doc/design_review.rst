@@ -33,12 +33,13 @@ The first review found the following cases.
        centre's replica by 30 to 90 ps at 1.2 V.
      - serious
      - Arrival driver with a regenerative threshold stage and four buffer
-       inverters (51.6 ps edge in the ``skew`` fixture at typical), stacks as
-       two legs in reversed order, current-limited tree stages, replicas
-       copied gate for gate, identical buffers on the four arbiter inputs.
-     - ``skew`` bench at every corner; ``resolution`` and ``step`` rows.
-       The 5 ps spread budget is not met and ``resolution_high`` fails
-       (notes 2.4 and 5.2 of the design notes).
+       inverters (about 30 ps edge at typical), stacks as two legs in
+       reversed order, current-limited tree stages, replicas copied gate for
+       gate, identical buffers on the four arbiter inputs.
+     - ``skew`` bench at every corner on the extracted detectors;
+       ``resolution`` and ``step`` rows. The 5 ps spread budget is not met
+       (29.5 and 18.8 ps), and the replica biases are set so that the
+       ``resolution`` rows are met (design notes 5.2, 7.9 and 8).
    * - R2
      - An unsigned skew budget lets the centre path lag and drops the
        model's hit rates below 97 and 95 %.
@@ -79,8 +80,9 @@ The first review found the following cases.
      - A bisection search passes a stuck flag as zero sigma and costs more
        CPU time than CI has.
      - serious
-     - Flip points from the mutex input times of two transients, confirmed
-       0.5 mV either side; an unbracketed or unconfirmed run fails.
+     - Flip points from flag changes 0.5 mV apart, started from the mutex
+       input times; a run that is unbracketed within 25 mV, unresolved or out
+       of transients fails.
      - Unit tests in ``tests/unit/test_flip_point.py``; ``offset`` bench.
    * - R7
      - Channel charge and the threshold inverter's gate push the energy to
@@ -88,7 +90,8 @@ The first review found the following cases.
      - serious
      - Drain-side switch; the threshold gate counted in the node; a smaller
        cap_cmim.
-     - ``energy`` row with its precharge and evaluation shares in the log.
+     - ``energy`` row with its precharge and evaluation shares in the log
+       (design notes 1.4 and 7.5).
    * - R8
      - The model has no test mode, so the logic bench cannot see a step
        order fault.
@@ -100,7 +103,7 @@ The first review found the following cases.
      - The kit's fixed 4 nm width and 2 nm length errors were left out of
        the mismatch budget.
      - moderate
-     - Counted in ``sizing/frontend.py``; the pixel device is four series
+     - Counted in ``sizing/frontend.py``; the pixel device is six series
        segments, each its own instance.
      - ``offset`` rows at typical and slow.
 

@@ -5,10 +5,10 @@ vision accelerator, in IHP SG13G2 at 1.2 V. Each evaluation raises
 `flag_max` when the centre pixel voltage is the largest of its neighbourhood
 and `flag_min` when it is the smallest. The comparison is a voltage-mode
 asynchronous race with no bias current. Every branch precharges a cap_cmim
-node, then discharges it through an nMOS gated by its pixel, so a brighter
-pixel reaches its threshold first. Arrival detectors and two mutex arbiters
-turn the arrival order into the flags. A test sequencer drives the tile's
-test mode for the production tester.
+node, then discharges it through a cascode and an nMOS gated by its pixel,
+so a brighter pixel reaches its threshold first. Arrival detectors and two
+mutex arbiters turn the arrival order into the flags. A test sequencer
+drives the tile's test mode for the production tester.
 
 ## 1 Block diagram
 
@@ -52,80 +52,127 @@ release, when the pixel devices give back part of their channel charge, to
 about 45 mV at 1.2 V. A line at the array border with fewer front ends is
 lifted differently at release, so it must be made up with dummy front ends.
 
+When all nine pixels are equal, both arbiters still settle to logic levels
+within the 30 ns (`tie` bench, latest 24.2 ns at slow with 0.7 V on every
+pixel). Which flag a flat neighbourhood raises depends on the corner,
+because the trees' lead or lag with eight inputs switching together is of
+the same size as their replica biases. The flags raised are listed in the
+following table (schematic front ends, extracted detectors and arbiters).
+
+| Corner | 0.7 V | 0.95 V | 1.2 V |
+|---|---|---|---|
+| tt | neither | neither | neither |
+| slow | `flag_max` | both | both |
+| fast | `flag_max` | `flag_max` | `flag_max` |
+
 ## 3 Results
 
-The figures below are from the schematic (no layout is drawn yet), with the
-kit's models, junctions computed by the kit and the estimated wire loads of
-the cells. Each names the bench of `signoff/monarc.toml` that made it, in
-the `signoff run` of `make test` on a clean clone of the commit that set the
-front end's present sizes. A row that is not met is listed in
-`signoff/pending` with its figure.
+The figures below come from the `signoff run signoff/monarc.toml` of
+`make test` on a clean clone of commit f307de1, with the kit's models and
+junctions computed by the kit. In that run the front ends and the control
+block are schematics with estimated wire loads, and the detectors and
+arbiters are their extracted layouts (capacitance only). This view is
+called *mixed* below. No row is yet judged with the whole centre cell
+extracted. A row that is not met is listed in `signoff/pending` with its
+figure. The energy figure is from a rerun of the `energy` bench at typical
+after its time step cap was lowered, because that run stopped one pattern
+with "timestep too small" (design notes 7.5).
 
-The figures of each row are given in the following table. Rows marked
-*open* stand in `signoff/pending`.
+The figures of the specification's rows are given in the following table.
 
-| Row | Limit | First cut | Corners | Bench | Status |
-|---|---|---|---|---|---|
-| Wrong or unresolved flags over 12 patterns (`function_typ`, `function_corners`) | 0 | 0 | tt, slow, fast | `function` | met |
-| Wrong flags, 3 mV steps at 1.2 V (`resolution_high`) | 0 | 4 of 12 | tt | `resolution` | open |
-| Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 12 | tt | `resolution` | met |
-| Wrong flags, 10 mV step at 1.2 V (`step_high`) | 0 | 0 | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
-| Wrong flags, 5 mV step at 0.7 V (`step_low`) | 0 | 0 | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
-| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | no figure (8.0 mV tt, 10.8 mV slow from the flip estimates) | tt, slow, 40 samples each | `offset` | open |
-| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | no figure (8.0 mV tt, 9.2 mV slow from the flip estimates) | tt, slow, 40 samples each | `offset` | open |
-| Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 17.2 ns (ss, 1.32 V, 85 C) | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
-| Energy per evaluation (`energy`) | 3 pJ | 2.92 pJ (all pixels at 0.7 V) | tt | `energy` | met |
-| Test-mode steps passed (`test_steps`) | 18 | 18 | tt, slow, fast | `testmode` | met |
-| Pass pin after start (`test_time`) | 2000 ns | 1258 ns | tt, slow, fast | `testmode` | met |
-| Model rows, agreement, logic bench and reset, flow | | not built | | | open |
-| OR and AND tree spread (own rows) | 5 ps | 21.3 and 12.0 ps | tt | `skew` | open |
-| OR and AND replica bias (own rows) | 10 ps | 23.5 and 22.7 ps | tt | `skew` | open |
-| Replica bias less spread (own rows) | 2 ps tt, 0 elsewhere | 2.2 and 10.7 ps (tt), at least 2.0 ps elsewhere | tt, slow, fast | `skew` | met |
-| Arbiter input edge mismatch (own rows) | 2 ps | 1.98 and 0.40 ps | tt | `skew` | met |
-| Wrong flags with a 0.5 V centre step one setup time before release (own row) | 0 | 0 | tt, slow, fast | `setup` | met |
-| Pixel line error at release after 400 ns (own row) | 0.1 mV | below the simulator's 1 uV tolerance | tt, slow, fast | `setup` | met |
-| Wrong flags, 5 mV at 0.7 V with a border line made up to nine front ends (own row) | 0 | 0 | tt, slow, fast | `border` | met |
+| Row | Limit | Figure | View | Corners | Bench | Status |
+|---|---|---|---|---|---|---|
+| Wrong or unresolved flags over 12 patterns (`function_typ`, `function_corners`) | 0 | 0 | mixed | tt, slow, fast | `function` | met |
+| Wrong flags, 3 mV steps at 1.2 V (`resolution_high`) | 0 | 0 of 12 | mixed | tt | `resolution` | met |
+| Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 12 | mixed | tt | `resolution` | met |
+| Wrong flags, 10 mV step at 1.2 V (`step_high`) | 0 | 0 | mixed | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
+| Wrong flags, 5 mV step at 0.7 V (`step_low`) | 0 | 0 | mixed | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
+| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 7.9 mV tt (31 of 40 samples), 10.0 mV slow (23 of 40) | mixed | tt, slow | `offset` | open |
+| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 8.0 mV tt (31 of 40 samples), 10.0 mV slow (23 of 40) | mixed | tt, slow | `offset` | open |
+| Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 22.6 ns (ss, 1.08 V, -20 C) | mixed | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
+| Energy per evaluation (`energy`) | 3 pJ | 2.92 pJ (all pixels at 1.2 V) | mixed | tt | `energy` | met |
+| Test-mode steps passed (`test_steps`) | 18 | 18 | mixed | tt, slow, fast | `testmode` | met |
+| Pass pin after start (`test_time`) | 2000 ns | 1258 ns | mixed | tt, slow, fast | `testmode` | met |
+| Model rows, agreement, logic bench and reset, flow | | not built | | | | open |
 
-The decision offset bench fails every sample whose flip point lies outside
-20 mV or whose 0.5 mV confirmation runs disagree, so its rows have no figure.
-The sigmas in brackets come from the flip points that the bench estimated
-from its first two transients, over the samples that stayed within 20 mV,
-and understate the spread.
+The project's own rows are given in the following table.
 
-`make test` took 46 minutes (2741 s) on this machine's eight cores, and
-104 minutes (6244 s) on two cores (`taskset -c 0,1`). The two-core run was
-made on an earlier commit of the same benches whose offset transients were
-10 ns longer. The `offset` bench, 80 samples of six transients, is about
-half of the CPU time.
+| Row | Limit | Figure | View | Corners | Bench | Status |
+|---|---|---|---|---|---|---|
+| Arrival lead per mV at 1.2 V (`lead_high`) | 5 ps/mV | 4.24 ps/mV (tt); 5.85 slow, 2.81 fast (printed only) | schematic | tt | `lead` | open |
+| Release lift of a 1.2 V line (`release_lift`) | 50 mV | 44.3 mV | schematic | tt | `lead` | met |
+| Movement difference of two lines 3 mV apart (`line_difference`) | 0.3 mV | 0.005 mV | schematic | tt | `lead` | met |
+| OR and AND tree spread | 5 ps | 29.5 and 18.8 ps | extracted | tt | `skew` | open |
+| OR and AND replica bias | 10 ps | 33.5 and 10.3 ps | extracted | tt | `skew` | open |
+| OR replica bias less spread | 2 ps tt, 0 elsewhere | 4.0 ps tt, 1.3 ps fast, no value at slow | extracted | tt, slow, fast | `skew` | open at slow |
+| AND replica bias less spread | 2 ps tt, 0 elsewhere | -8.4 ps tt, -9.6 ps fast, no value at slow | extracted | tt, slow, fast | `skew` | open |
+| Arbiter input edge mismatch | 2 ps | 2.68 (OR) and 0.64 ps (AND) | extracted | tt | `skew` | OR open |
+| Wrong flags with a 0.5 V centre step one setup time before release (`pixel_setup`) | 0 | 0 | mixed | tt, slow, fast | `setup` | met |
+| Pixel line error at release after 1 us (`pixel_settling`) | 0.1 mV | 0.094 mV (slow) | mixed | tt, slow, fast | `setup` | met |
+| Wrong flags, 5 mV at 0.7 V with a border line made up to nine front ends (`border_line`) | 0 | 0 | mixed | tt, slow, fast | `border` | met |
+| Unresolved flags with all nine pixels equal (`tie_resolved`) | 0 | 0 | mixed | tt, slow, fast | `tie` | met |
+| Latest flag settling with all nine pixels equal (`tie_time`) | 30 ns | 24.2 ns (slow, 0.7 V) | mixed | tt, slow, fast | `tie` | met |
 
-## 4 Set-up and use
+The OR tree's replica must lead by more than the tree's spread, and the AND
+tree's replica must trail by less than the 12.7 ps that a 3 mV step gives at
+1.2 V, so the AND margin is left negative to hold the 3 mV decision. The
+front-end redesign, its attempts and the crossed-corner runs are recorded in
+`doc/design_notes.rst` section 7 and 9.
+
+## 4 Layout
+
+The leaves of the centre cell are drawn by `layout/centre.py` from the
+kit's PCells, each made by its own KLayout call, with the device sizes read
+from `cells/`. Each drawn leaf has a configuration of its own in `signoff/`
+with one row on the block alone. The mutex, `first_arrival` and
+`last_arrival` are simulated from their extracted layouts in every run of
+`signoff/monarc.toml`. The front end is drawn but still simulated as a
+schematic with estimated wire loads, and the centre cell is not yet
+assembled. The drawn leaves are listed in the following table (extracted,
+capacitance only).
+
+| Cell | Area | Wiring | Sign-off |
+|---|---|---|---|
+| `mutex` | 165 um2 | 21.4 fF | `signoff/mutex.toml`: DRC, LVS, grant delay and near tie, planted cut via caught by LVS |
+| `first_arrival` | 993 um2 | 99 fF | `signoff/first_arrival.toml`: DRC, LVS, input to output delay |
+| `last_arrival` | 852 um2 | 68 fF | `signoff/last_arrival.toml`: DRC, LVS, input to output delay |
+| `frontend` | 789 um2 | 54.8 fF | `signoff/frontend.toml`: DRC and discharge time; LVS open, see `signoff/pending` |
+
+![Front end layout](doc/layout_frontend.png)
+
+## 5 Set-up and use
 
 The project needs the machine's EDA tools on PATH: ngspice, Icarus Verilog,
-Yosys, GNU make, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`,
-and `signoff`, the project's sign-off command. Only a `signoff run` whose
-last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item is listed in `signoff/pending`.
+Yosys, KLayout, Magic, Netgen, GNU make, Python 3 with NumPy and gdstk, the
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`.
 
 Two commands do all the set-up on a fresh machine of this kind:
 
 ```
-make demo     # the tile evaluates the function patterns at typical and prints its flags
-make test     # the unit tests, then the whole sign-off, then signoff/pending
+make demo     # the tile evaluates three patterns at typical and prints its flags
+make test     # the unit tests, the layouts, then the sign-off of every configuration in signoff/
 ```
 
 `.ci/run` checks the tools, installs the Python packages of
-`requirements.txt` and calls `make test`. `make sizing` rebuilds the gm/ID
-and delay tables and `doc/sizing_tables.png` (it needs matplotlib).
-`make discharge` and `make arrival-load` are the recorded sweeps of the
-design notes and the design review. The generated decks
-(`benches/function.sp`, `benches/resolution.sp`, `benches/step.sp`) are
-rebuilt by `make decks` from `benches/make_decks.py`.
+`requirements.txt` and calls `make test`. `make layout` draws the leaves
+into `build/layout/` and `make layout-check` signs off each drawn leaf on
+its own. `make sizing` rebuilds the gm/ID and delay tables and
+`doc/sizing_tables.png`. `make discharge`, `make arrival-load` and
+`make crossed` are the recorded sweeps of the design notes and the design
+review. The generated decks (`benches/demo.sp`, `benches/function.sp`,
+`benches/resolution.sp`, `benches/step.sp`) are rebuilt by `make decks`
+from `benches/make_decks.py`.
 
-## 5 Files
+## 6 Files
 
 The circuits are in `cells/`, one block a file. The testbenches are plain
-ngspice decks in `benches/`, around the array fixture `benches/fixture.spice`.
-The sizing scripts are in `sizing/`, the sequencer in `rtl/`, the unit tests
-in `tests/unit/`, and the datasheet notes in `doc/`: `design_review.rst` for
-the review findings and the runs that cover them, and `design_notes.rst` for
-the design failures met and their fixes.
+ngspice decks in `benches/`, around the array fixture
+`benches/fixture.spice`. The layout script is `layout/centre.py`, the
+sizing scripts are in `sizing/`, the sequencer in `rtl/`, the unit tests in
+`tests/unit/`, the planted faults in `tests/faults/`, and the datasheet
+notes in `doc/`: `design_review.rst` for the review findings and the runs
+that cover them, and `design_notes.rst` for the design failures met and
+their fixes.
