@@ -28,6 +28,7 @@ EDGE = 0.1              # source edges
 READ_BEFORE_FALL = 1.0
 RAMP_STATIC = 10.0      # supply ramp of the static decks
 PRECHARGE_NS = 1000.0   # ctrl low from the start, in the static decks, the lines settle after the ramp
+DEMO_SETUP = 300.0      # the demonstration's 20 mV margins need less settling
 STEP_NS = 0.2           # print step
 MAX_STEP_NS = 2.0       # time step cap, crossing times agree within 0.1 ps with a 0.05 ns cap
 
@@ -125,14 +126,14 @@ def expected(pixels):
 # Deck text
 # ----------------------------------------------------------------------------
 
-def schedule(count):
+def schedule(count, setup=SETUP, first=FIRST_PRECHARGE):
     """Release and fall times of each evaluation (ns)."""
     times = []
-    release = RAMP + FIRST_PRECHARGE
+    release = RAMP + first
     for _ in range(count):
         fall = release + EVALUATE
         times.append((release, fall))
-        release = fall + SETUP
+        release = fall + setup
     return times
 
 
@@ -177,11 +178,11 @@ def banner(path, description):
     return [rule, f"* {Path(path).name:<14}{description}", rule]
 
 
-def write_deck(title, groups, path, step):
+def write_deck(title, groups, path, step, setup=SETUP):
     """groups: list of (figure, patterns); one run through all of them."""
     patterns = [p for _, group in groups for p in group]
     figures = [name for name, group in groups for _ in group]
-    times = schedule(len(patterns))
+    times = schedule(len(patterns), setup, setup)
     stop = times[-1][1] + 1.0
 
     lines = [f"* {title}"] + banner(path, DESCRIPTIONS[Path(path).name]) + [""]
@@ -307,7 +308,7 @@ def main(argv=None):
                [("wrong_high", resolution_patterns([1.194, 1.197, 1.200])),
                 ("wrong_low", resolution_patterns([0.700, 0.702, 0.705]))],
                out / "resolution.sp", STEP_NS)
-    write_static_deck("demo bench", [("wrong", demo_patterns())], out / "demo.sp", STEP_NS)
+    write_deck("demo bench", [("wrong", demo_patterns())], out / "demo.sp", STEP_NS, DEMO_SETUP)
     write_static_deck("step bench",
                       [("wrong_high", step_patterns(1.200, 1.190)),
                        ("wrong_low", step_patterns(0.705, 0.700))],

@@ -199,8 +199,9 @@ with the runs that now cover them.
      - moderate
      - Six transients a sample, a 2 ns step cap outside the races, the
        offset samples started first.
-     - Timed ``make test`` on 8 and 2 cores and ``make demo``, recorded in
-       the README.
+     - Timed ``make test`` and ``make demo``, recorded in the README:
+       4391 s on 8 cores and 4 minutes on one core, both over their aims.
+       No two-core run has been made of this version.
    * - R15
      - No bench drives all nine pixels equal.
      - moderate

@@ -68,7 +68,8 @@ following table (schematic front ends, extracted detectors and arbiters).
 ## 3 Results
 
 The figures below come from the `signoff run signoff/monarc.toml` of
-`make test` on a clean clone of commit f307de1, with the kit's models and
+`make test` on a clean clone of commit f307de1 (the cells and benches of
+this version), with the kit's models and
 junctions computed by the kit. In that run the front ends and the control
 block are schematics with estimated wire loads, and the detectors and
 arbiters are their extracted layouts (capacitance only). This view is
@@ -165,6 +166,13 @@ its own. `make sizing` rebuilds the gm/ID and delay tables and
 review. The generated decks (`benches/demo.sp`, `benches/function.sp`,
 `benches/resolution.sp`, `benches/step.sp`) are rebuilt by `make decks`
 from `benches/make_decks.py`.
+
+`make test` took 4391 s on this machine's eight cores in the run of
+section 3, 3729 s of it in the specification rows of
+`signoff/monarc.toml`, against a 30 minute aim. The `offset` bench, 80
+samples of up to seven ngspice runs, and the `function` bench at three
+corners take most of it. No two-core run has been made of this version.
+`make demo` took 4 minutes on one core, against a 2 minute aim.
 
 ## 6 Files
 
