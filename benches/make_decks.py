@@ -105,11 +105,7 @@ def resolution_patterns(levels):
 
 def demo_patterns():
     """The centre the maximum, the minimum, then neither, 20 mV apart."""
-    return [
-        [1.200, 1.180, 1.150, 1.120, 1.100, 1.160, 1.170, 1.130, 1.140],
-        [0.700, 0.720, 0.800, 0.900, 1.000, 1.100, 1.200, 0.760, 0.850],
-        [0.950, 1.200, 0.700, 1.200, 0.700, 1.200, 0.700, 1.200, 0.700],
-    ]
+    return function_patterns()[8:11]
 
 
 def step_patterns(high, low):
