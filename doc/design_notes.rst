@@ -635,9 +635,45 @@ bench, schematic front end).
      - 3.46
 
 Every crossing discharges within the 23 ns budget, and the slowest is ss,
-1.08 V, 85 C at 0.7 V. An earlier run of the ``skew`` bench on schematic
-detectors met its margin rows at ss, 1.32 V, -20 C (OR 0.61 ps, AND
-14.37 ps) and ss, 1.08 V, 85 C (OR 7.75 ps, AND 16.30 ps, OR edge mismatch
-4.7 ps). The ``skew``, ``speed`` and ``testmode`` benches have not been run
-at the crossings on the present cells; ``make crossed`` runs them (about two
-hours of CPU time).
+1.08 V, 85 C at 0.7 V. The other short benches gave the figures below
+(``make crossed``, front end as a schematic, detectors and arbiters
+extracted). Margins are in ps, OR then AND, against at least 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ``speed``: both flags valid, 0.705 V
+     - ``skew``: replica bias less spread
+     - ``testmode``
+   * - ss, 1.32 V, -20 C
+     - 21.0 ns
+     - 2.1, -4.4
+     - 18 steps, 1258 ns
+   * - ss, 1.08 V, 85 C
+     - 22.2 ns
+     - no value
+     - not run
+   * - ff, 1.32 V, -20 C
+     - 8.7 ns
+     - 1.0, -6.7
+     - not run
+   * - ff, 1.08 V, 85 C
+     - 9.0 ns
+     - 5.2, -12.9
+     - not run
+   * - ss with bcs capacitors and resistors
+     - 19.9 ns
+     - no value
+     - not run
+   * - ff with wcs capacitors and resistors
+     - 9.5 ns
+     - not run
+     - not run
+
+The ``speed`` row holds at every crossing. The AND margin is negative
+there as at the locked corners (``signoff/pending``), and at the two slow
+crossings with a hot die or best-case capacitors the OR replica does not
+reset within the 0.7 ns that the ``skew`` stimulus leaves between events,
+so the bench gives no value, as at the locked slow corner. The remaining
+``skew`` and ``testmode`` runs were not made.
