@@ -54,7 +54,7 @@ arrival-load:
 	@grep -h "^case" build/signoff/monarc.sim.arrival_load/spec/arrival_load/tt/run.log
 
 # ----------------------------------------------------------------------------
-# Layout of the centre cell's leaves, and the mutex's own sign-off
+# Layout of the centre cell's leaves, and each drawn leaf's own sign-off
 # ----------------------------------------------------------------------------
 
 layout:

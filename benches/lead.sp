@@ -7,11 +7,12 @@
 * Setup
 * ----------------------------------------------------------------------------
 * Every pixel holds one level except the east neighbour (pixel 3), which sits
-* one step above it. Times are taken as trig-targ differences, because a
-* meas result near 1 us keeps only about 1 ps of resolution. The lead is the arrival of the north neighbour (pixel 1)
+* one step above it. The lead is the arrival of the north neighbour (pixel 1)
 * less that of the east one, per mV of step. Lift and movement are read on
 * the two lines, each against its own value just before release. Each level
 * ramps the supplies, settles the lines for 1 us with ctrl low and releases.
+* Times are taken as trig-targ differences, because a meas result near 1 us
+* keeps only about 1 ps of resolution.
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/tile.spice
