@@ -3,14 +3,17 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/monarc.toml
-DRAWN   := signoff/mutex.toml signoff/first_arrival.toml signoff/last_arrival.toml signoff/frontend.toml
+DRAWN   := signoff/mutex.toml signoff/first_arrival.toml signoff/last_arrival.toml signoff/frontend.toml \
+           signoff/centre.toml
+SCHEMATIC := signoff/resolution_schematic.toml
 PYTHON  ?= python3
 JOBS    ?=
 
 export TMPDIR := /tmp
 export PDK    := ihp-sg13g2
 
-.PHONY: all decks demo unit sizing discharge arrival-load layout layout-check crossed signoff test clean
+.PHONY: all decks demo unit sizing discharge arrival-load layout frontend-layout frontend-netlist layout-check \
+        crossed signoff test clean
 
 all: decks
 
@@ -54,11 +57,22 @@ arrival-load:
 	@grep -h "^case" build/signoff/monarc.sim.arrival_load/spec/arrival_load/tt/run.log
 
 # ----------------------------------------------------------------------------
-# Layout of the centre cell's leaves, and each drawn leaf's own sign-off
+# Layout of the centre cell and its leaves, and each drawn cell's own sign-off
 # ----------------------------------------------------------------------------
 
 layout:
 	$(PYTHON) layout/centre.py
+	$(MAKE) -s frontend-netlist
+
+# the front end alone, for a patched copy of its schematic
+frontend-layout:
+	$(PYTHON) layout/centre.py frontend centre
+	$(MAKE) -s frontend-netlist
+
+# extracted front end with m=1 on its capacitors, for the line loads' m=8
+frontend-netlist:
+	signoff extract signoff/frontend.toml frontend
+	$(PYTHON) layout/multiplier.py build/extracted/frontend.spice build/pex/frontend.spice
 
 layout-check: layout
 	@for config in $(DRAWN); do signoff run $$config $(if $(JOBS),-j $(JOBS)) || exit $$?; done
@@ -80,10 +94,10 @@ unit:
 signoff: decks layout
 	signoff run $(CONFIG) $(if $(JOBS),-j $(JOBS))
 
-# every configuration in signoff/, the drawn leaves first because they are short
+# every configuration in signoff/, the short ones first
 test: unit decks layout
 	@status=0; \
-	for config in $(DRAWN) $(CONFIG); do \
+	for config in $(DRAWN) $(SCHEMATIC) $(CONFIG); do \
 	    echo "---- $$config ----"; \
 	    signoff run $$config $(if $(JOBS),-j $(JOBS)) || status=$$?; \
 	done; \

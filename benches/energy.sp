@@ -6,8 +6,9 @@
 * ----------------------------------------------------------------------------
 * Setup
 * ----------------------------------------------------------------------------
-* Two 40 ns cycles (10 ns precharge, 30 ns evaluation) after a supply ramp
-* and a first precharge of 1 us, which settles the pixel lines. The second cycle is measured: tile supply plus the charge the tile
+* Two cycles (30 ns evaluation, 10 ns precharge, 30 ns evaluation) from the
+* precharge operating point, where the pixel lines are settled. The second
+* precharge and evaluation are measured: tile supply plus the charge the tile
 * draws on ctrl. Three pixel patterns, worst one reported.
 
 .include $ROOT/benches/fixture.spice
@@ -16,12 +17,11 @@
 .csparam vdd_level = {vdd}
 .param p0=0.7 p1=0.7 p2=0.7 p3=0.7 p4=0.7 p5=0.7 p6=0.7 p7=0.7 p8=0.7
 
-* supplies ramp from zero, because the latches' operating point can fail
-v_supply  supply        0 pwl(0 0 10n {vdd})
-v_load    load_supply   0 pwl(0 0 10n {vdd})
-v_driver  driver_supply 0 pwl(0 0 10n {vdd})
+v_supply  supply        0 {vdd}
+v_load    load_supply   0 {vdd}
+v_driver  driver_supply 0 {vdd}
 
-v_ctrl ctrl_source 0 pwl(0 0 1000n 0 1000.1n {vdd} 1030n {vdd} 1030.1n 0 1040n 0 1040.1n {vdd} 1070n {vdd} 1070.1n 0)
+v_ctrl ctrl_source 0 pwl(0 0 5n 0 5.1n {vdd} 35n {vdd} 35.1n 0 45n 0 45.1n {vdd} 75n {vdd} 75.1n 0)
 v_test test_source 0 0
 
 v_pixel0 pixel_source0 0 {p0}
@@ -98,7 +98,7 @@ foreach pattern 1 2 3
   end
   reset
   save v(supply) i(v_supply) v(xfix.ctrl) i(v.xfix.v_ctrl_meter)
-  tran 0.1n 1071n 0 0.5n
+  tran 0.1n 76n 0 0.5n
 
   * a failed measurement keeps its old value, so each starts from a value that fails the row
   let supply_pre = 1
@@ -107,10 +107,10 @@ foreach pattern 1 2 3
   let ctrl_eval = -1
   let supply_power = -v(supply) * i(v_supply)
   let ctrl_power = v(xfix.ctrl) * i(v.xfix.v_ctrl_meter)
-  meas tran supply_pre integ supply_power from=1030n to=1040.05n
-  meas tran supply_eval integ supply_power from=1040.05n to=1070n
-  meas tran ctrl_pre integ ctrl_power from=1030n to=1040.05n
-  meas tran ctrl_eval integ ctrl_power from=1040.05n to=1070n
+  meas tran supply_pre integ supply_power from=35n to=45.05n
+  meas tran supply_eval integ supply_power from=45.05n to=75n
+  meas tran ctrl_pre integ ctrl_power from=35n to=45.05n
+  meas tran ctrl_eval integ ctrl_power from=45.05n to=75n
   let precharge_pj = (supply_pre + ctrl_pre) * 1e12
   let evaluation_pj = (supply_eval + ctrl_eval) * 1e12
   let total_pj = precharge_pj + evaluation_pj
@@ -118,7 +118,7 @@ foreach pattern 1 2 3
 
   * a transient that stops early integrates a short window, so it fails the row
   let finished = time[length(time) - 1]
-  if finished < 1070e-9
+  if finished < 75e-9
     echo "pattern $pattern: the transient stopped at $&finished s, no figure"
     let total_pj = 1000
   end

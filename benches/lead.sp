@@ -10,9 +10,9 @@
 * one step above it. The lead is the arrival of the north neighbour (pixel 1)
 * less that of the east one, per mV of step. Lift and movement are read on
 * the two lines, each against its own value just before release. Each level
-* ramps the supplies, settles the lines for 1 us with ctrl low and releases.
-* Times are taken as trig-targ differences, because a meas result near 1 us
-* keeps only about 1 ps of resolution.
+* starts from the precharge operating point, where the lines are settled, and
+* releases at 5 ns. Times are taken as trig-targ differences, because a meas
+* result keeps only seven digits.
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/tile.spice
@@ -20,11 +20,11 @@
 .csparam vdd_level = {vdd}
 .param level=1.2 step=0.003
 
-v_supply  supply        0 pwl(0 0 10n {vdd})
-v_load    load_supply   0 pwl(0 0 10n {vdd})
-v_driver  driver_supply 0 pwl(0 0 10n {vdd})
+v_supply  supply        0 {vdd}
+v_load    load_supply   0 {vdd}
+v_driver  driver_supply 0 {vdd}
 
-v_ctrl ctrl_source 0 pwl(0 0 1000n 0 1000.1n {vdd})
+v_ctrl ctrl_source 0 pwl(0 0 5n 0 5.1n {vdd})
 v_test test_source 0 0
 
 v_pixel0 pixel_source0 0 {level}
@@ -66,13 +66,13 @@ alterparam level=1.2
 alterparam step=0.003
 reset
 save v(xfix.ctrl_tile) v(xfix.xtile.arrival1) v(xfix.xtile.arrival3) v(xfix.line1) v(xfix.line3)
-tran 0.2n 1040n 0 2n
+tran 0.2n 45n 0 0.5n
 meas tran crossing_high trig v(xfix.ctrl_tile) val=$&half rise=1 targ v(xfix.xtile.arrival1) val=$&half rise=1
 meas tran lead_high trig v(xfix.xtile.arrival3) val=$&half rise=1 targ v(xfix.xtile.arrival1) val=$&half rise=1
 meas tran east_at when v(xfix.xtile.arrival3)=half rise=1
-meas tran north_before find v(xfix.line1) at=999n
-meas tran east_before find v(xfix.line3) at=999n
-meas tran north_peak max v(xfix.line1) from=1000n to=1030n
+meas tran north_before find v(xfix.line1) at=4n
+meas tran east_before find v(xfix.line3) at=4n
+meas tran north_peak max v(xfix.line1) from=5n to=35n
 meas tran north_then find v(xfix.line1) at=$&east_at
 meas tran east_then find v(xfix.line3) at=$&east_at
 let lead_high_ps_per_mv = lead_high * 1e12 / 3
@@ -89,7 +89,7 @@ alterparam level=0.7
 alterparam step=0.001
 reset
 save v(xfix.ctrl_tile) v(xfix.xtile.arrival1) v(xfix.xtile.arrival3)
-tran 0.2n 1040n 0 2n
+tran 0.2n 45n 0 0.5n
 meas tran crossing_low trig v(xfix.ctrl_tile) val=$&half rise=1 targ v(xfix.xtile.arrival1) val=$&half rise=1
 meas tran lead_low trig v(xfix.xtile.arrival3) val=$&half rise=1 targ v(xfix.xtile.arrival1) val=$&half rise=1
 let lead_low_ps_per_mv = lead_low * 1e12

@@ -6,28 +6,27 @@
 * ----------------------------------------------------------------------------
 * Setup
 * ----------------------------------------------------------------------------
-* Neighbours at 0.705 V, centre at 0.710 V and then 0.700 V. Each centre level
-* gets a release after a 1 us precharge and one after a 10 ns precharge. The
-* centre changes when ctrl falls, 1 us before the next release.
+* Neighbours at 0.705 V, centre at 0.710 V in one run and 0.700 V in the
+* other. Each run starts from the precharge operating point, where the pixel
+* lines are settled, releases at 5 ns and again after a 10 ns precharge.
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/tile.spice
 .include $ROOT/cells/centre.spice
 .csparam vdd_level = {vdd}
+.param centre_level=0.710
 
-v_supply  supply        0 pwl(0 0 100n {vdd})
-v_load    load_supply   0 pwl(0 0 100n {vdd})
-v_driver  driver_supply 0 pwl(0 0 100n {vdd})
+v_supply  supply        0 {vdd}
+v_load    load_supply   0 {vdd}
+v_driver  driver_supply 0 {vdd}
 
-* releases at 1100, 1150, 2190 and 2240 ns, 40 ns high
+* releases at 5 and 55 ns, 40 ns high
 v_ctrl ctrl_source 0 pwl(0 0
-+ 1100n 0 1100.1n {vdd} 1140n {vdd} 1140.1n 0
-+ 1150n 0 1150.1n {vdd} 1190n {vdd} 1190.1n 0
-+ 2190n 0 2190.1n {vdd} 2230n {vdd} 2230.1n 0
-+ 2240n 0 2240.1n {vdd} 2280n {vdd} 2280.1n 0)
++ 5n 0 5.1n {vdd} 45n {vdd} 45.1n 0
++ 55n 0 55.1n {vdd} 95n {vdd} 95.1n 0)
 v_test test_source 0 0
 
-v_pixel0 pixel_source0 0 pwl(0 0.710 1190n 0.710 1191n 0.700)
+v_pixel0 pixel_source0 0 {centre_level}
 v_pixel1 pixel_source1 0 0.705
 v_pixel2 pixel_source2 0 0.705
 v_pixel3 pixel_source3 0 0.705
@@ -62,15 +61,20 @@ xfix supply load_supply driver_supply 0
 
 .control
 set num_threads=1
-save v(xfix.ctrl_tile) v(flag_max) v(flag_min) v(xfix.xtile.xcentre.beaten_max) v(xfix.xtile.xcentre.beaten_min)
-tran 0.5n 2281n
-
-let half = 0.5 * vdd_level
-let valid_ns = 0
-let wrong_grants = 0
+set valid = 0
+set wrong = 0
 
 * centre brightest, then darkest
-foreach release 1100 1150 2190 2240
+foreach centre 0.710 0.700
+alterparam centre_level=$centre
+reset
+save v(xfix.ctrl_tile) v(flag_max) v(flag_min) v(xfix.xtile.xcentre.beaten_max) v(xfix.xtile.xcentre.beaten_min)
+tran 0.5n 96n
+let half = 0.5 * vdd_level
+let valid_ns = $valid
+let wrong_grants = $wrong
+
+foreach release 5 55
   let start = $release * 1e-9
   let stop = start + 39e-9
 
@@ -79,7 +83,7 @@ foreach release 1100 1150 2190 2240
   let max_grant = 1
   let min_grant = 1
   meas tran ctrl_up when v(xfix.ctrl_tile)=half rise=1 from=$&start to=$&stop
-  if $release < 2000
+  if $centre = 0.710
     meas tran max_grant when v(flag_max)=half rise=1 from=$&start to=$&stop
     meas tran min_grant when v(xfix.xtile.xcentre.beaten_min)=half rise=1 from=$&start to=$&stop
     meas tran max_wrong find v(xfix.xtile.xcentre.beaten_max) at=$&stop
@@ -95,7 +99,7 @@ foreach release 1100 1150 2190 2240
     let later = min_grant
   end
   let took = (later - ctrl_up) * 1e9
-  echo "release at $release ns: valid after $&took ns"
+  echo "centre $centre V, release at $release ns: valid after $&took ns"
   if took > valid_ns
     let valid_ns = took
   end
@@ -105,6 +109,10 @@ foreach release 1100 1150 2190 2240
   if min_wrong > half
     let wrong_grants = wrong_grants + 1
   end
+end
+
+set valid = "$&valid_ns"
+set wrong = "$&wrong_grants"
 end
 
 if wrong_grants > 0

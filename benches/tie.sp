@@ -6,29 +6,25 @@
 * ----------------------------------------------------------------------------
 * Setup
 * ----------------------------------------------------------------------------
-* All nine pixels at 0.70, then 0.95, then 1.20 V. Each level changes when
-* ctrl falls and holds for 1.5 us before its release, so every line has
-* settled through 20 kohm. The step cap is large because the idle setup
-* dominates the run; the release edges are PWL corners, so the races start
-* on a breakpoint and the truncation error sets their steps.
+* All nine pixels at 0.70, then 0.95, then 1.20 V, one run each. Each run
+* starts from the precharge operating point, where every line is settled
+* through 20 kohm, and releases at 5 ns.
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/tile.spice
 .include $ROOT/cells/centre.spice
 .csparam vdd_level = {vdd}
+.param level=0.70
 
-v_supply  supply        0 pwl(0 0 100n {vdd})
-v_load    load_supply   0 pwl(0 0 100n {vdd})
-v_driver  driver_supply 0 pwl(0 0 100n {vdd})
+v_supply  supply        0 {vdd}
+v_load    load_supply   0 {vdd}
+v_driver  driver_supply 0 {vdd}
 
-* releases at 1600, 3140 and 4680 ns, 40 ns high
-v_ctrl ctrl_source 0 pwl(0 0
-+ 1600n 0 1600.1n {vdd} 1640n {vdd} 1640.1n 0
-+ 3140n 0 3140.1n {vdd} 3180n {vdd} 3180.1n 0
-+ 4680n 0 4680.1n {vdd} 4720n {vdd} 4720.1n 0)
+* release at 5 ns, 40 ns high
+v_ctrl ctrl_source 0 pwl(0 0 5n 0 5.1n {vdd} 45n {vdd} 45.1n 0)
 v_test test_source 0 0
 
-v_pixel pixel 0 pwl(0 0.70 1641n 0.70 1642n 0.95 3181n 0.95 3182n 1.20)
+v_pixel pixel 0 {level}
 v_force0 force_source0 0 0
 v_force1 force_source1 0 0
 v_force2 force_source2 0 0
@@ -57,17 +53,20 @@ xfix supply load_supply driver_supply 0
 
 .control
 set num_threads=1
-save v(pixel) v(xfix.ctrl_tile) v(flag_max) v(flag_min)
-tran 0.1n 4721n 0 20n
+set unresolved_count = 0
+set resolve_time = 0
 
-let half = 0.5 * vdd_level
-let high = 0.9 * vdd_level
-let low = 0.1 * vdd_level
-let unresolved = 0
-let resolve_ns = 0
-
-foreach release 1600 3140 4680
-  let start = $release * 1e-9
+foreach setting 0.70 0.95 1.20
+  alterparam level=$setting
+  reset
+  save v(pixel) v(xfix.ctrl_tile) v(flag_max) v(flag_min)
+  tran 0.1n 45.1n 0 0.5n
+  let half = 0.5 * vdd_level
+  let high = 0.9 * vdd_level
+  let low = 0.1 * vdd_level
+  let unresolved = $unresolved_count
+  let resolve_ns = $resolve_time
+  let start = 5e-9
   let read = start + 39e-9
   meas tran level find v(pixel) at=$&start
   meas tran ctrl_up when v(xfix.ctrl_tile)=half rise=1 from=$&start to=$&read
@@ -99,6 +98,8 @@ foreach release 1600 3140 4680
     end
     echo "pixels at $&level V: $flag $state, at its level $&took ns after ctrl"
   end
+  set unresolved_count = "$&unresolved"
+  set resolve_time = "$&resolve_ns"
 end
 
 print unresolved

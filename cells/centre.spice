@@ -19,13 +19,4 @@ xlast       vdd vss arrival1 arrival2 arrival3 arrival4 arrival5 arrival6
 xmutex_max  vdd vss centre_first first flag_max  beaten_max mutex
 xmutex_min  vdd vss centre_last  last  beaten_min flag_min  mutex
 
-* estimated wire loads
-c_arrival0      arrival0     vss 5f
-c_first         first        vss 2f
-c_centre_first  centre_first vss 2f
-c_last          last         vss 2f
-c_centre_last   centre_last  vss 2f
-c_beaten_max    beaten_max   vss 2f
-c_beaten_min    beaten_min   vss 2f
-
 .ends centre

@@ -64,13 +64,4 @@ xmn_b3      falling  rising      vss      vss sg13_lv_nmos w=1u   l=0.13u
 xmp_b4      arrival  falling     vdd      vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ; about 30 ps edge into the tree inputs and 5 fF
 xmn_b4      arrival  falling     vss      vss sg13_lv_nmos w=2u   l=0.13u ng=2
 
-* estimated wire loads
-c_drain     drain     vss 2f
-c_cascode   cascode   vss 2f
-c_sense     sense     vss 2f
-c_sharp     sharp     vss 2f
-c_rising    rising    vss 2f
-c_falling   falling   vss 2f
-c_precharge precharge vss 2f
-
 .ends frontend

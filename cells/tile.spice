@@ -27,13 +27,17 @@ xcentre   vdd vss pixel0 precharge_n evaluate force0
 * estimated wire loads
 c_precharge_n  precharge_n vss 10f
 c_evaluate     evaluate    vss 10f
-c_arrival1     arrival1    vss 5f
-c_arrival2     arrival2    vss 5f
-c_arrival3     arrival3    vss 5f
-c_arrival4     arrival4    vss 5f
-c_arrival5     arrival5    vss 5f
-c_arrival6     arrival6    vss 5f
-c_arrival7     arrival7    vss 5f
-c_arrival8     arrival8    vss 5f
+
+* Each neighbour's arrival wire is made up to the 26.1 fF that the centre's
+* own arrival carries inside the extracted centre cell, less what its input
+* net already carries there, so that all nine branches see one load.
+c_arrival1     arrival1    vss 9.60f
+c_arrival2     arrival2    vss 8.42f
+c_arrival3     arrival3    vss 9.93f
+c_arrival4     arrival4    vss 9.56f
+c_arrival5     arrival5    vss 7.82f
+c_arrival6     arrival6    vss 7.45f
+c_arrival7     arrival7    vss 8.54f
+c_arrival8     arrival8    vss 9.00f
 
 .ends tile

@@ -555,8 +555,94 @@ comes from the detectors and arbiters, whose drawn devices are at minimum
 length. The negative mean of the minimum flip point is the AND tree's lag
 with eight inputs together against a replica bias of 10.3 ps.
 
-8 Layout of the leaves
-======================
+7.12 Every branch on the extracted front end
+--------------------------------------------
+
+The plan lists the whole centre cell with its layout and keeps ``frontend``
+as a schematic for the eight neighbours. With the front end drawn, its
+extraction carries about 37 fF on the nets that switch in every evaluation
+(``sense`` 10.0 fF, ``sharp`` 7.1 fF, ``falling`` 7.8 fF, the rest below
+5 fF) and 17 fF more on the node. The schematic's neighbours would carry
+none of it, and the centre alone would trip later by the time its own
+wiring adds to ``sense``, which is the whole budget of a 3 mV step. Every
+front end of the tile and of the line loads is therefore simulated from the
+extraction, so all nine branches share one geometry, and each neighbour's
+arrival wire in ``tile.spice`` is made up to the 26.1 fF that the centre's
+arrival carries inside the extracted centre cell.
+
+Magic writes the cap_cmim instances without a multiplier, so the line
+loads (one front end at m=8 on each line) carried one pixel capacitor
+instead of eight (note 7.1): the ``lead`` bench gave a 113 mV lift with the
+extraction as written. ``layout/multiplier.py`` copies the extraction with
+m=1 on each cap_cmim, and ``signoff/monarc.toml`` names that copy as the
+front end's extracted netlist. With it the lift is 44.2 mV and the lead
+5.04 ps per mV (``lead`` bench, typical, extracted centre and front ends),
+against 4.49 ps per mV on the schematic, because the node's own wiring adds
+to its charge.
+
+The energy row is then missed. The attempts on the drawn design are listed
+below (``energy`` bench, typical, worst pattern).
+
+1. The design as it stands, every front end and the centre cell extracted:
+   3.62 pJ (all pixels at 1.2 V; 1.82 pJ precharge, 1.80 pJ evaluation),
+   against 2.78 pJ with every cell as a schematic. A rearranged front end
+   (slot order changed so that ``sense`` and ``sharp`` stay inside the
+   threshold and first buffer slots) took the switching nets from 39.2 to
+   37.4 fF, and about 1.75 fF of ``sense`` is the threshold pMOS's own
+   drain strips, so the wiring cannot give back the 0.6 pJ. The row stays
+   open.
+
+7.13 Solver settings for the extracted tile
+-------------------------------------------
+
+Without the estimated loads on its internal nets the schematic front end
+stopped the eleventh ``function`` pattern at typical with "timestep too small"
+at the arrival of its 0.7 V neighbours. With the extracted front ends and
+centre cell the same stop came in the 0.7 V run of the ``lead`` bench and
+in the mixed pattern of the ``energy`` bench, always on ``xfix.vdd`` within
+a few ns of the last arrival. A 0.5 ns step cap cleared the ``lead`` case
+but not the ``energy`` one, which already ran at 0.5 ns. Either a looser
+absolute current tolerance (1e-11 A), gmin at 1e-10, a 0.2 ns cap, the
+trapezoidal method or 10 aF from every node to ground (``cshunt``) let both
+runs through, within 0.005 ns of arrival time and 0.01 pJ of energy. The
+configurations now give ``cshunt=1e-17``, and the generated decks and the
+``lead`` and ``tie`` benches a 0.5 ns step cap.
+
+7.14 Reset window of the skew stimulus
+--------------------------------------
+
+The ``skew`` stimulus left 0.7 ns between the fall of every input and the
+next event, while the tile precharges for at least 10 ns. With the OR
+replica's 3 um foot the quiet node did not reset in that window at the
+slow corner, so the bench gave no value, and at typical it read the replica
+lead 4.3 ps high. The events are now 3 ns apart, which leaves 1.5 ns. The
+figures on the extracted detectors are given below (``skew`` bench, ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OR spread, bias, margin
+     - AND spread, bias, margin
+     - Edge mismatch, OR and AND
+   * - tt
+     - 29.7, 29.2, -0.53
+     - 19.5, 12.8, -6.7
+     - 2.73, 0.73
+   * - slow
+     - 47.3, 47.1, -0.25
+     - 26.0, 26.2, +0.28
+     - 3.28, 0.99
+   * - fast
+     - 21.4, 22.1, +0.69
+     - 17.2, 7.9, -9.3
+     - 2.20, 0.26
+
+The OR margin, met at typical in the shorter window, is now missed there by
+0.5 ps.
+
+8 Layout
+========
 
 The mutex and both detectors are drawn by ``layout/centre.py`` from the
 kit's PCells, with device sizes read from the cell netlists. The mutex is
@@ -596,6 +682,59 @@ The OR replica foot went from 2 to 3 um and the AND replica's tied devices
 from 0.55 to 0.75 um. The ntap of each cell is drawn by hand, because the
 kit's ntap1 PCell notches the buried layer that the DRC deck derives under
 a wide NWell (NBL.a).
+
+The front end stands in one pair of rows under its two capacitors. Five
+pixel segments lie at the left under the pixel capacitor with the precharge
+pMOS and three threshold fingers over them, then the fourth finger, the
+first buffer with its foot, the clear device, the local precharge inverter
+and the buffer chain, and at the right end the last segment beside the stop
+switch and the cascode, so that ``falling`` reaches the stop switch across
+one slot. The node is the long net and carries its own 74 fF plate. The
+extracted wiring of the front end is given below, in fF
+(``signoff extract signoff/frontend.toml``, before and after that order).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First order
+     - Present order
+   * - ``sense``, ``sharp``
+     - 12.8, 9.9
+     - 10.0, 7.1
+   * - ``rising``, ``falling``, ``arrival``
+     - 3.3, 7.8, 2.1
+     - 4.5, 7.8, 2.6
+   * - ``precharge``, ``drain``, ``cascode``
+     - 2.3, 0.5, 0.5
+     - 4.4, 0.4, 0.5
+   * - switching nets in all
+     - 39.2
+     - 37.4
+   * - node, pixel
+     - 11.9, 14.3
+     - 17.0, 18.4
+
+Most of what remains is coupling between neighbouring channel tracks and
+the devices' own strips, so a further order gains little (one trial with
+an extra slot gave 35.3 fF at 830 um2).
+
+The centre cell places the front end, ``first_arrival`` and
+``last_arrival`` in one row, unmirrored, on a shared vss rail, with a
+routing channel over the detectors (vertical runs on Metal3, horizontal on
+Metal4) and the two mutexes over the detectors' outputs, mirrored to each
+other. Each arrival input port sits where its two arms to the detectors are
+equal (42.1 to 48.6 um an arm), the centre's arrival runs two arms of
+156.05 um, and each mutex is centred so that its two requests are equally
+long. No route crosses the front end's capacitors. The cell measures
+164.4 um by 40.5 um (6653 um2), DRC clean and LVS matched, and
+``signoff/centre.toml`` holds its own rows: no wrong flag with every
+neighbour 80 ps before or after the centre, and a flag delay of 0.53 ns at
+typical (0.90 ns slow, 0.35 ns fast). At 40 ps the lone early or late
+neighbour is decided wrongly at every corner, which is the detectors'
+spread of note 7.14. The extracted loads are 26.1 fF on the centre's
+arrival and 16.1 to 18.6 fF on each neighbour input, 4.6 to 5.6 fF of it
+coupling to the input on the next track at 1.2 um spacing.
 
 9 Crossed corners
 =================

@@ -799,20 +799,27 @@ def last_arrival(library, kit):
 # ----------------------------------------------------------------------------
 # Front end
 # ----------------------------------------------------------------------------
-# The six pixel segments stand under the pixel cap and the threshold pMOS
-# over them. The node cap lies beside the pixel cap, over the discharge
-# switches. Each top plate comes down through a Metal5 island outside its
-# bottom plate, the pixel cap's at the left edge and the node cap's in the
-# gap between the caps, on a column of the node net. Each bottom plate is
-# tied to the vss rail under it. Nothing but the node's own top plate lies
-# over the node cap.
+# Five pixel segments stand at the left under the pixel cap, with three
+# threshold fingers over them. The fourth finger, the first buffer, the
+# sense clear and the buffer chain follow, so sense and sharp stay within a
+# few slots. The last segment sits beside the stop switch and the cascode at
+# the right end, where the falling edge reaches the stop switch across one
+# slot. The node runs the length of the cell instead, being quiet and
+# loaded by its own cap. Each top plate comes down through a Metal5 island
+# outside its bottom plate, the pixel cap's at the left edge and the node
+# cap's in the gap between the caps, on the node track. Each bottom plate
+# is tied to the vss rail under it. Nothing but the node's own top plate
+# lies over the node cap.
 
-FRONTEND_BOTTOM = ("xmn_pix6", "xmn_pix5", "xmn_pix4", "xmn_pix3", "xmn_pix2", "xmn_pix1", "xmn_stop", "xmn_eval",
-                   "xmn_test", "xmn_clear", "xmn_inv_pre", "xmn_b1_foot", "xmn_b1", "xmn_b2", "xmn_b3", "xmn_b4_1",
-                   "xmn_b4_2")
-FRONTEND_TOP    = ("xmp_th_1", "xmp_th_2", "xmp_th_3", "xmp_th_4", "xmp_latch", "xmp_b1", "xmp_pre", None,
-                   None, None, "xmp_inv_pre", "xmp_reset", None, "xmp_b2", "xmp_b3", "xmp_b4_1",
-                   "xmp_b4_2")
+FRONTEND_BOTTOM = ("xmn_pix6", "xmn_pix5", "xmn_pix4", "xmn_pix3", "xmn_pix2", "xmn_b1", "xmn_clear", "xmn_b1_foot",
+                   "xmn_inv_pre", "xmn_b2", "xmn_b3", "xmn_b4_1", "xmn_b4_2", "xmn_pix1", "xmn_stop", "xmn_eval",
+                   "xmn_test")
+FRONTEND_TOP    = (None, "xmp_pre", "xmp_th_1", "xmp_th_2", "xmp_th_3", "xmp_th_4", "xmp_latch", "xmp_b1",
+                   "xmp_reset", "xmp_b2", "xmp_b3", "xmp_b4_1", "xmp_b4_2", "xmp_inv_pre", None, None,
+                   None)
+# Left diffusions that keep a column off its neighbour in the other row
+FRONTEND_LEFT   = {"xmp_th_1": "vdd", "xmp_th_2": "sense", "xmp_th_3": "vdd", "xmp_th_4": "sense",
+                   "xmp_latch": "sense", "xmn_clear": "sense"}
 FRONTEND_PORTS  = ("pixel", "precharge_n", "evaluate", "force", "arrival")
 FRONTEND_QUIET  = ("node", "sense", "pixel")    # no two on neighbouring tracks
 ISLAND          = snap(TOP_VIA + 2 * TOP_VIA_M5)
@@ -823,7 +830,8 @@ STACK_EVERY     = 2.0
 def frontend(library, kit):
     devices = read_devices("frontend")
     capacitors = read_capacitors("frontend")
-    slots = [Slot(upper, lower) for upper, lower in zip(named(devices, *FRONTEND_TOP), named(devices, *FRONTEND_BOTTOM))]
+    slots = [Slot(upper, lower, FRONTEND_LEFT.get(upper.name) if upper else None, FRONTEND_LEFT.get(lower.name) if lower else None)
+             for upper, lower in zip(named(devices, *FRONTEND_TOP), named(devices, *FRONTEND_BOTTOM))]
     placed = {device.name for slot in slots for device in (slot.top, slot.bottom) if device}
     if placed != set(devices):
         raise RuntimeError(f"frontend: devices left out {sorted(set(devices) - placed)}")
@@ -837,14 +845,20 @@ def frontend(library, kit):
     trial = draw_rows(gdstk.Cell("trial"), kit, slots, reach=reach, apart=FRONTEND_QUIET, x0=x0, packed=True)
     taps = [x for x in taps if x + RAIL < trial.width]
 
-    # node island on the first node column clear of the pixel cap
+    # node island clear of the pixel cap, on a node column or on the node
+    # track where no column passes
     pixel_cap, node_cap = capacitors["xc_pixel"], capacitors["xc_node"]
     pixel_right = pixel_plate + pixel_cap.width + 2 * MIM_MARGIN
-    clear = pixel_right - PLATE_INSET + TOP_WIRE + TOP_WIRE / 2
-    node_x = min((x for x in trial.columns["node"] if x >= clear), default=None)
-    if node_x is None:
-        raise RuntimeError(f"frontend: no node column right of x = {clear:.2f}")
+    clear = snap(pixel_right - PLATE_INSET + TOP_WIRE + TOP_WIRE / 2)
+    node_columns = set(trial.columns["node"])
+    others = [x for net, xs in trial.columns.items() if net != "node" for x in xs]
+    node_x = clear
+    while node_x not in node_columns and any(abs(node_x - x) < WIRE / 2 + M2_SPACE + VIA_PAD / 2 for x in others + list(node_columns)):
+        node_x = snap(node_x + GRID)
+    reach["node"] = {node_x}
     node_plate = snap(node_x + ISLAND / 2 + 3 * M5_SPACE)
+    if node_plate + node_cap.width + 2 * MIM_MARGIN > trial.width:
+        raise RuntimeError(f"frontend: the node cap from x = {node_plate:.2f} runs past the rows")
 
     cell = gdstk.Cell("frontend")
     rows = draw_rows(cell, kit, slots, reach=reach, apart=FRONTEND_QUIET, taps=taps, x0=x0, packed=True)
@@ -896,14 +910,334 @@ def top_plate_down(cell, x, y, plate):
 
 
 # ----------------------------------------------------------------------------
+# Centre cell
+# ----------------------------------------------------------------------------
+# The front end and both detectors stand in one row on a common vss rail,
+# each as drawn. A channel over the detectors holds the inter-leaf wiring:
+# Metal3 runs vertically, Metal4 horizontally on tracks. Every arrival input
+# has its port on its track where both arms to the detectors are equally
+# long, and arrival0 reaches a like branch point on a trunk of its own. Each
+# mutex stands over its detector's outputs, centred between them so that both
+# requests see the same length, the min arbiter as the mirror image of the
+# max arbiter. Nothing is drawn over the front end's capacitors.
+#
+# Every run keeps an empty track on either side, as the detectors keep their
+# inputs apart. In a first extraction with runs 0.3 um apart, two arrival
+# inputs on neighbouring tracks coupled by about 12 fF (0.19 fF per um).
+
+LEAF_GAP      = 1.5     # between row neighbours, holds the supply joins
+ROUTE         = 0.30    # Metal3 and Metal4, 0.055 past a via on every side
+ROUTE_PITCH   = 1.20    # an empty track between two runs
+ROUTE_CLEAR   = ROUTE + 0.21    # M3.b and M4.b between parallel routes
+CHANNEL_GAP   = 0.60    # between the row and the channel, and the channel and the mutexes
+RISER         = 1.0     # mutex port to its Metal3 riser
+STUB          = 0.6     # grant tracks past the mutex edge
+STRAP_SIDE    = 2.0     # mutex edge to its vdd strap, outside the riser
+STRAP         = 0.50    # Metal2 supply straps
+JOIN          = RAIL    # Metal1 supply joins in the row gaps
+CAP_CLEAR     = 0.5     # routing kept this far outside the front end's plates
+
+
+@dataclass(eq=False)
+class Placed:
+    """A leaf placed in the centre cell, with its ports in the centre's frame."""
+    cell:   gdstk.Cell
+    x:      float
+    y:      float
+    mirror: bool = False
+
+    def point(self, x, y):
+        return (snap(self.x - x if self.mirror else self.x + x), snap(self.y + y))
+
+    @property
+    def box(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        xs = sorted(self.point(x, 0)[0] for x in (x0, x1))
+        return (xs[0], snap(self.y + y0), xs[1], snap(self.y + y1))
+
+    def label(self, net):
+        found = [label for label in self.cell.labels if label.text == net]
+        if len(found) != 1:
+            raise RuntimeError(f"{self.cell.name} has {len(found)} labels {net}")
+        return found[0]
+
+    def port(self, net):
+        return self.point(*self.label(net).origin)
+
+    def shape(self, net, layer="metal1"):
+        """(x0, y0, x1, y1) of the drawn metal under a port label."""
+        x, y = self.label(net).origin
+        for polygon in self.cell.get_polygons(layer=LAYERS[layer], datatype=DRAWING):
+            if polygon.contain((x, y)):
+                (a, b), (c, d) = polygon.bounding_box()
+                corners = [self.point(a, b), self.point(c, d)]
+                return (min(p[0] for p in corners), min(p[1] for p in corners),
+                        max(p[0] for p in corners), max(p[1] for p in corners))
+        raise RuntimeError(f"{self.cell.name}: no {layer} under the label {net}")
+
+    def column(self, net, top=False):
+        """Where a via2 can land on the port's Metal2 column: at the label, or on the column's top pad.
+
+        A track's label sits TRACK_END - WIRE/2 short of the net's first column."""
+        label = self.label(net)
+        x, y = label.origin
+        if label.layer == LAYERS["metal1"]:
+            x += TRACK_END - WIRE / 2
+        found = [polygon for polygon in self.cell.get_polygons(layer=LAYERS["metal2"], datatype=DRAWING) if polygon.contain((x, y))]
+        if not found:
+            raise RuntimeError(f"{self.cell.name}: no Metal2 column under {net} at x = {x:.3f}")
+        if top:
+            y = max(polygon.bounding_box()[1][1] for polygon in found) - VIA_PAD / 2
+        return self.point(x, y)
+
+
+class Channel:
+    """Metal4 tracks over the row, Metal3 verticals, and the drawn length of every route."""
+
+    def __init__(self, cell, bottom, keep_out):
+        self.cell = cell
+        self.bottom = bottom
+        self.keep_out = keep_out
+        self.tracks = []        # x extents of the runs on each track
+        self.verticals = []     # (x, y0, y1, net)
+        self.lengths = {}
+
+    def track(self, span):
+        """The lowest track with room for a run over span."""
+        for index, runs in enumerate(self.tracks):
+            if all(span[1] + ROUTE_CLEAR <= left or right + ROUTE_CLEAR <= span[0] for left, right in runs):
+                runs.append(span)
+                return index
+        self.tracks.append([span])
+        return len(self.tracks) - 1
+
+    def y(self, index):
+        return snap(self.bottom + ROUTE / 2 + index * ROUTE_PITCH)
+
+    @property
+    def top(self):
+        return snap(self.bottom + len(self.tracks) * ROUTE_PITCH)
+
+    def clear_of_plates(self, x0, y0, x1, y1):
+        for left, bottom, right, top in self.keep_out:
+            if min(x0, x1) - ROUTE / 2 < right and left < max(x0, x1) + ROUTE / 2 and \
+                    min(y0, y1) - ROUTE / 2 < top and bottom < max(y0, y1) + ROUTE / 2:
+                raise RuntimeError(f"centre: a route from {(x0, y0)} to {(x1, y1)} crosses the front end's capacitors")
+
+    def vertical(self, net, x, y0, y1):
+        self.clear_of_plates(x, y0, x, y1)
+        for other_x, low, high, other in self.verticals:
+            if other != net and abs(other_x - x) < ROUTE_CLEAR and low < max(y0, y1) + ROUTE_CLEAR and min(y0, y1) - ROUTE_CLEAR < high:
+                raise RuntimeError(f"centre: {net} at x = {x:.3f} runs beside {other}")
+        self.verticals.append((x, min(y0, y1), max(y0, y1), net))
+        wire(self.cell, "metal3", [(x, y0), (x, y1)], width=ROUTE)
+
+    def horizontal(self, y, x0, x1):
+        self.clear_of_plates(x0, y, x1, y)
+        wire(self.cell, "metal4", [(x0, y), (x1, y)], width=ROUTE)
+        square(self.cell, "via3", x0, y, VIA)
+        square(self.cell, "via3", x1, y, VIA)
+
+
+def pin_up(cell, x, y):
+    """A via2 on a leaf's Metal2 column, under the end of a Metal3 route."""
+    square(cell, "via2", x, y, VIA)
+    square(cell, "metal3", x, y, ROUTE)
+
+
+def mutex_port(cell, mutex, net, outward):
+    """Take a mutex's track out past its edge to a stack up to Metal3; returns the riser's foot."""
+    x, y = mutex.port(net)
+    edge = mutex.box[0] if outward < 0 else mutex.box[2]
+    foot = snap(edge + outward * RISER)
+    wire(cell, "metal1", [(x, y), (foot, y)])
+    square(cell, "metal1", foot, y, VIA_PAD)
+    square(cell, "via1", foot, y, VIA)
+    square(cell, "metal2", foot, y, LONE_PAD)
+    pin_up(cell, foot, y)
+    return foot, y
+
+
+def grant_stub(cell, mutex, net, outward):
+    x, y = mutex.port(net)
+    edge = mutex.box[0] if outward < 0 else mutex.box[2]
+    end = snap(edge + outward * STUB)
+    wire(cell, "metal1", [(x, y), (end, y)])
+    return snap((x + end) / 2), y
+
+
+def join_rails(cell, left, right, net):
+    """Metal1 from one leaf's rail across the gap to its right neighbour's."""
+    (ax0, ay0, ax1, ay1), (bx0, by0, bx1, by1) = left.shape(net), right.shape(net)
+    middle = snap((ax1 + bx0) / 2)
+    box(cell, "metal1", ax1 - 0.1, ay0, middle + JOIN / 2, ay1)
+    box(cell, "metal1", middle - JOIN / 2, by0, bx0 + 0.1, by1)
+    box(cell, "metal1", middle - JOIN / 2, min(ay0, by0), middle + JOIN / 2, max(ay1, by1))
+    return middle, (min(ay0, by0) + max(ay1, by1)) / 2
+
+
+def supply_strap(cell, x, y0, y1):
+    """A Metal2 strap between two Metal1 supplies."""
+    for y in (y0, y1):
+        square(cell, "via1", x, y, VIA)
+    wire(cell, "metal2", [(x, y0), (x, y1)], width=STRAP)
+
+
+def centre(library, kit):
+    # leaves
+    front_cell = frontend(library, kit)
+    first_cell = first_arrival(library, kit)
+    last_cell = last_arrival(library, kit)
+    mutex_cell = mutex(library, kit)
+    cell = gdstk.Cell("centre")
+
+    # row on a common vss rail
+    row, x = [], 0.0
+    for leaf in (front_cell, first_cell, last_cell):
+        (x0, _), (x1, _) = leaf.bounding_box()
+        rail_y = next(label.origin[1] for label in leaf.labels if label.text == "vss")
+        row.append(Placed(leaf, snap(x - x0), snap(RAIL / 2 - rail_y)))
+        x = snap(x + x1 - x0 + LEAF_GAP)
+    front, first, last = row
+    for leaf in row:
+        place(cell, leaf.cell, leaf.x, leaf.y)
+
+    # keep-out over the front end's capacitors
+    plates = []
+    for layer in ("metal5", "topmetal1"):
+        for polygon in front_cell.get_polygons(layer=LAYERS[layer], datatype=DRAWING):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            (x0, y0), (x1, y1) = front.point(x0, y0), front.point(x1, y1)
+            plates.append((x0 - CAP_CLEAR, y0 - CAP_CLEAR, x1 + CAP_CLEAR, y1 + CAP_CLEAR))
+
+    channel = Channel(cell, snap(max(first.box[3], last.box[3]) + CHANNEL_GAP), plates)
+    pins = {(leaf, net): leaf.column(net) for leaf in (first, last)
+            for net in [f"arrival{index}" for index in range(1, 9)] + ["centre"]}
+    source = front.column("arrival", top=True)
+
+    # arrival inputs, each with its port where the arms are equal
+    ports = {}
+    for index in range(1, 9):
+        net = f"arrival{index}"
+        (x1, y1), (x2, y2) = pins[(first, net)], pins[(last, net)]
+        track = channel.y(channel.track((x1, x2)))
+        branch = snap((x1 + x2 + y1 - y2) / 2)
+        channel.horizontal(track, x1, x2)
+        for x_pin, y_pin in ((x1, y1), (x2, y2)):
+            pin_up(cell, x_pin, y_pin)
+            channel.vertical(net, x_pin, y_pin, track)
+        ports[net] = (branch, track)
+        channel.lengths[net] = (abs(branch - x1) + track - y1, abs(x2 - branch) + track - y2)
+
+    # arrival0 trunk to the branch point, then equal arms
+    (x1, y1), (x2, y2) = pins[(first, "centre")], pins[(last, "centre")]
+    branch = snap((x1 + x2 + y1 - y2) / 2)
+    arms = channel.y(channel.track((x1, x2)))
+    trunk = channel.y(channel.track((source[0], branch)))
+    channel.horizontal(arms, x1, x2)
+    channel.horizontal(trunk, source[0], branch)
+    square(cell, "via3", branch, arms, VIA)
+    channel.vertical("arrival0", branch, trunk, arms)
+    for x_pin, y_pin in (source, (x1, y1), (x2, y2)):
+        pin_up(cell, x_pin, y_pin)
+    channel.vertical("arrival0", source[0], source[1], trunk)
+    channel.vertical("arrival0", x1, y1, arms)
+    channel.vertical("arrival0", x2, y2, arms)
+    shared = abs(branch - source[0]) + trunk - source[1] + abs(arms - trunk)
+    channel.lengths["arrival0"] = (shared + abs(branch - x1) + arms - y1, shared + abs(x2 - branch) + arms - y2)
+
+    # mutexes over their detectors' outputs, min mirrored
+    requests = {"max": (first, "centre_first", "first"), "min": (last, "centre_last", "last")}
+    outputs = {key: (detector.column(a), detector.column(b)) for key, (detector, a, b) in requests.items()}
+    (m0, _), (m1, _) = mutex_cell.bounding_box()
+    width = m1 - m0
+    spans = {}
+    for key, ((xa, _), (xb, _)) in outputs.items():
+        left = snap((xa + xb) / 2 - width / 2)
+        spans[key] = (left - RISER, left + width + RISER)
+    routes = {}
+    for key in requests:
+        for side in (0, 1):
+            target = spans[key][side] if key == "max" else spans[key][1 - side]
+            x_pin = outputs[key][side][0]
+            routes[(key, side)] = (channel.track(tuple(sorted((x_pin, target)))), target)
+
+    mutex_y = snap(channel.top + CHANNEL_GAP - mutex_cell.bounding_box()[0][1])
+    mutexes = {"max": Placed(mutex_cell, snap(spans["max"][0] + RISER - m0), mutex_y),
+               "min": Placed(mutex_cell, snap(spans["min"][1] - RISER + m0), mutex_y, mirror=True)}
+    for placed in mutexes.values():
+        place(cell, placed.cell, placed.x, placed.y, mirror=placed.mirror)
+
+    # detector outputs up to the requests, a in the order of centre.spice
+    flags = {}
+    for key, placed in mutexes.items():
+        detector, net_a, net_b = requests[key]
+        for side, (net, request) in enumerate(((net_a, "request_a"), (net_b, "request_b"))):
+            outward = -1 if (side == 0) != placed.mirror else 1
+            foot = mutex_port(cell, placed, request, outward)
+            index, target = routes[(key, side)]
+            if abs(foot[0] - target) > 1e-6:
+                raise RuntimeError(f"centre: {request} of the {key} mutex is not where its route was planned")
+            track = channel.y(index)
+            x_pin, y_pin = outputs[key][side]
+            pin_up(cell, x_pin, y_pin)
+            channel.vertical(net, x_pin, y_pin, track)
+            channel.horizontal(track, x_pin, foot[0])
+            channel.vertical(net, foot[0], track, foot[1])
+            channel.lengths[net] = (abs(foot[0] - x_pin) + foot[1] - y_pin + abs(placed.port(request)[0] - foot[0]),)
+
+        # Both grants get a stub, so that each mutex sees its own mirror image.
+        for grant, net in (("grant_a", "flag_max" if key == "max" else None), ("grant_b", "flag_min" if key == "min" else None)):
+            outward = -1 if (grant == "grant_a") != placed.mirror else 1
+            stub = grant_stub(cell, placed, grant, outward)
+            if net:
+                flags[net] = stub
+
+    # supplies: rails joined in the row gaps, mutexes strapped down to them
+    supply = {}
+    for left, right in zip(row, row[1:]):
+        supply[(right, "vss")] = join_rails(cell, left, right, "vss")
+        supply[(right, "vdd")] = join_rails(cell, left, right, "vdd")
+    vss_x = supply[(last, "vss")][0]
+    vss_y = mutexes["max"].port("vss")[1]
+    supply_strap(cell, vss_x, RAIL / 2, vss_y)
+    for key, placed in mutexes.items():
+        detector = requests[key][0]
+        inward = 1 if key == "max" else -1
+        rail = placed.shape("vss")
+        box(cell, "metal1", min(rail[0], vss_x - JOIN / 2), rail[1], max(rail[2], vss_x + JOIN / 2), rail[3])
+        strap_x = snap((placed.box[0] if key == "max" else placed.box[2]) - inward * STRAP_SIDE)
+        rail = placed.shape("vdd")
+        box(cell, "metal1", min(rail[0], strap_x - JOIN / 2), rail[1], max(rail[2], strap_x + JOIN / 2), rail[3])
+        supply_strap(cell, strap_x, detector.port("vdd")[1], placed.port("vdd")[1])
+
+    # ports on top-cell metal
+    port_label(cell, "vss", "metal1", *supply[(first, "vss")], size=WIRE)
+    port_label(cell, "vdd", "metal1", *supply[(first, "vdd")], size=WIRE)
+    for net in ("pixel", "precharge_n", "evaluate", "force"):
+        box(cell, "metal1", *front.shape(net))
+        port_label(cell, net, "metal1", *front.port(net), size=WIRE)
+    for net, (x, y) in ports.items():
+        port_label(cell, net, "metal4", x, y, size=ROUTE)
+    for net, (x, y) in flags.items():
+        port_label(cell, net, "metal1", x, y, size=WIRE)
+    library.add(cell)
+
+    for net, lengths in channel.lengths.items():
+        print(f"centre: {net} drawn {' and '.join(f'{length:.2f}' for length in lengths)} um")
+    return cell
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-CELLS = {"mutex": mutex, "first_arrival": first_arrival, "last_arrival": last_arrival, "frontend": frontend}
+CELLS = {"mutex": mutex, "first_arrival": first_arrival, "last_arrival": last_arrival, "frontend": frontend,
+         "centre": centre}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the centre cell's leaves into build/layout.")
+    parser = argparse.ArgumentParser(description="Draw the centre cell and its leaves into build/layout.")
     parser.add_argument("cells", nargs="*", default=list(CELLS), help=f"any of {' '.join(CELLS)}")
     arguments = parser.parse_args()
     unknown = [name for name in arguments.cells if name not in CELLS]
