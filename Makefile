@@ -5,7 +5,7 @@
 CONFIG  := signoff/monarc.toml
 DRAWN   := signoff/mutex.toml signoff/first_arrival.toml signoff/last_arrival.toml signoff/frontend.toml \
            signoff/centre.toml
-SCHEMATIC := signoff/resolution_schematic.toml
+SCHEMATIC := signoff/schematic.toml
 PYTHON  ?= python3
 JOBS    ?=
 
@@ -29,8 +29,8 @@ decks:
 # ----------------------------------------------------------------------------
 
 demo: decks
-	signoff sim $(CONFIG) demo --corner tt --schematic
-	@grep -h "^evaluation" build/signoff/monarc.sim.demo/spec/demo/tt/run.log
+	signoff sim $(SCHEMATIC) demo --corner tt
+	@grep -h "^evaluation" build/signoff/schematic.sim.demo/spec/demo/tt/run.log
 
 # ----------------------------------------------------------------------------
 # Sizing tables

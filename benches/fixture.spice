@@ -10,7 +10,9 @@
 + params: north_loads=8
 
 * tile supply
-r_supply      supply vdd 1
+* A 0 V source, not a resistor: 1 ohm here stopped 0.7 V races with "timestep
+* too small" on vdd once the tile was extracted.
+v_supply_meter supply vdd 0
 
 * the tile
 xtile vdd vss line0 line1 line2 line3 line4 line5 line6 line7 line8

@@ -2,6 +2,8 @@
 * tile.spice   MONARC 3x3 local-extremum tile
 * ----------------------------------------------------------------------------
 
+.param arrival_wire=1
+
 .subckt tile vdd vss
 + pixel0 pixel1 pixel2 pixel3 pixel4 pixel5 pixel6 pixel7 pixel8
 + ctrl test
@@ -30,14 +32,15 @@ c_evaluate     evaluate    vss 10f
 
 * Each neighbour's arrival wire is made up to the 26.1 fF that the centre's
 * own arrival carries inside the extracted centre cell, less what its input
-* net already carries there, so that all nine branches see one load.
-c_arrival1     arrival1    vss 9.60f
-c_arrival2     arrival2    vss 8.42f
-c_arrival3     arrival3    vss 9.93f
-c_arrival4     arrival4    vss 9.56f
-c_arrival5     arrival5    vss 7.82f
-c_arrival6     arrival6    vss 7.45f
-c_arrival7     arrival7    vss 8.54f
-c_arrival8     arrival8    vss 9.00f
+* net already carries there, so that all nine branches see one load. A deck
+* of the schematic view, whose centre has no wire, sets arrival_wire to 0.
+c_arrival1     arrival1    vss {arrival_wire*9.60f}
+c_arrival2     arrival2    vss {arrival_wire*8.42f}
+c_arrival3     arrival3    vss {arrival_wire*9.93f}
+c_arrival4     arrival4    vss {arrival_wire*9.56f}
+c_arrival5     arrival5    vss {arrival_wire*7.82f}
+c_arrival6     arrival6    vss {arrival_wire*7.45f}
+c_arrival7     arrival7    vss {arrival_wire*8.54f}
+c_arrival8     arrival8    vss {arrival_wire*9.00f}
 
 .ends tile

@@ -592,21 +592,27 @@ below (``energy`` bench, typical, worst pattern).
    drain strips, so the wiring cannot give back the 0.6 pJ. The row stays
    open.
 
-7.13 Solver settings for the extracted tile
--------------------------------------------
+7.13 Timestep too small on the tile supply
+------------------------------------------
 
 Without the estimated loads on its internal nets the schematic front end
-stopped the eleventh ``function`` pattern at typical with "timestep too small"
-at the arrival of its 0.7 V neighbours. With the extracted front ends and
-centre cell the same stop came in the 0.7 V run of the ``lead`` bench and
-in the mixed pattern of the ``energy`` bench, always on ``xfix.vdd`` within
-a few ns of the last arrival. A 0.5 ns step cap cleared the ``lead`` case
-but not the ``energy`` one, which already ran at 0.5 ns. Either a looser
-absolute current tolerance (1e-11 A), gmin at 1e-10, a 0.2 ns cap, the
-trapezoidal method or 10 aF from every node to ground (``cshunt``) let both
-runs through, within 0.005 ns of arrival time and 0.01 pJ of energy. The
-configurations now give ``cshunt=1e-17``, and the generated decks and the
-``lead`` and ``tie`` benches a 0.5 ns step cap.
+stopped the eleventh ``function`` pattern at typical with "timestep too
+small" at the arrival of its 0.7 V neighbours. With the extracted front ends
+and centre cell the same stop came in the 0.7 V run of the ``lead`` bench,
+in the mixed pattern of the ``energy`` bench and in a 0.7 V pattern of the
+``resolution`` bench on the schematic, always on the fixture's ``vdd``
+within a few ns of the last arrival. That node was fed through a 1 ohm
+resistor, so the tile's whole current set its voltage, and the Newton steps
+of several hundred devices switching together moved it by about the
+convergence tolerance. A 0.5 ns step cap cleared the ``lead`` case but not
+the ``energy`` one. A looser current tolerance, gmin at 1e-10, a 0.2 ns
+cap, the trapezoidal method or 10 aF from every node to ground each let one
+run through, and so did any change of the resistor, which shows the stop
+to be marginal rather than a fault of the circuit. The fixture now feeds
+the tile through a 0 V meter source, which let all three runs through
+without other changes, within 0.005 ns of arrival time and 0.01 pJ of
+energy. The generated decks and the ``lead`` and ``tie`` benches also run
+with a 0.5 ns step cap.
 
 7.14 Reset window of the skew stimulus
 --------------------------------------

@@ -122,22 +122,35 @@ front-end redesign, its attempts and the crossed-corner runs are recorded in
 
 ## 4 Layout
 
-The leaves of the centre cell are drawn by `layout/centre.py` from the
-kit's PCells, each made by its own KLayout call, with the device sizes read
-from `cells/`. Each drawn leaf has a configuration of its own in `signoff/`
-with one row on the block alone. The mutex, `first_arrival` and
-`last_arrival` are simulated from their extracted layouts in every run of
-`signoff/monarc.toml`. The front end is drawn but still simulated as a
-schematic with estimated wire loads, and the centre cell is not yet
-assembled. The drawn leaves are listed in the following table (extracted,
-capacitance only).
+The centre cell and its leaves are drawn by `layout/centre.py` from the
+kit's PCells, each made by its own KLayout call, with the device sizes and
+connections read from `cells/`. The front end is drawn once as its own cell
+and placed in the centre cell, and every front end of the tile, the eight
+neighbours and the line loads too, is simulated from its extracted netlist,
+so all nine branches share one geometry. `signoff/monarc.toml` simulates the
+centre cell from its extraction (capacitance only), with the front end,
+both detectors and both mutexes inside it. Only the control block and the
+tile's wiring between cells stay schematics with estimated loads. Each drawn
+cell has a configuration of its own in `signoff/` with its rows on the cell
+alone, as listed in the following table (extracted, capacitance only).
 
 | Cell | Area | Wiring | Sign-off |
 |---|---|---|---|
 | `mutex` | 165 um2 | 21.4 fF | `signoff/mutex.toml`: DRC, LVS, grant delay and near tie, planted cut via caught by LVS |
 | `first_arrival` | 993 um2 | 99 fF | `signoff/first_arrival.toml`: DRC, LVS, input to output delay |
 | `last_arrival` | 852 um2 | 68 fF | `signoff/last_arrival.toml`: DRC, LVS, input to output delay |
-| `frontend` | 789 um2 | 54.8 fF | `signoff/frontend.toml`: DRC and discharge time; LVS open, see `signoff/pending` |
+| `frontend` | 799 um2 | 66.7 fF | `signoff/frontend.toml`: DRC, LVS, discharge time |
+| `centre` | 6653 um2 | see below | `signoff/centre.toml`: DRC, LVS, flags and flag delay with neighbours 80 ps early or late |
+
+The centre's arrival carries 26.1 fF inside the centre cell and each
+neighbour input 16.1 to 18.6 fF, and `cells/tile.spice` makes every
+neighbour's arrival wire up to the centre's. Magic writes the cap_cmim
+instances without a multiplier, so `make layout` also writes a copy of the
+front end's extraction with m=1 on each (`layout/multiplier.py`), which
+lets the line loads' m=8 reach their capacitors. The design notes (section
+8) give the arrangement of each cell.
+
+![Centre cell layout](doc/layout_centre.png)
 
 ![Front end layout](doc/layout_frontend.png)
 
