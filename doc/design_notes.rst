@@ -576,21 +576,31 @@ instead of eight (note 7.1): the ``lead`` bench gave a 113 mV lift with the
 extraction as written. ``layout/multiplier.py`` copies the extraction with
 m=1 on each cap_cmim, and ``signoff/monarc.toml`` names that copy as the
 front end's extracted netlist. With it the lift is 44.2 mV and the lead
-5.04 ps per mV (``lead`` bench, typical, extracted centre and front ends),
-against 4.49 ps per mV on the schematic, because the node's own wiring adds
-to its charge.
+4.91 ps per mV (``lead`` bench, typical, extracted centre and front ends,
+fixture of note 7.13), against 4.49 ps per mV on the schematic, because the
+node's own wiring adds to its charge. The lead row stays open.
 
-The energy row is then missed. The attempts on the drawn design are listed
-below (``energy`` bench, typical, worst pattern).
+The energy row is then missed as well. The attempts on the drawn design
+are listed below (``energy`` and ``lead`` benches, typical, every front end
+and the centre cell extracted, worst energy pattern).
 
-1. The design as it stands, every front end and the centre cell extracted:
-   3.62 pJ (all pixels at 1.2 V; 1.82 pJ precharge, 1.80 pJ evaluation),
-   against 2.78 pJ with every cell as a schematic. A rearranged front end
-   (slot order changed so that ``sense`` and ``sharp`` stay inside the
-   threshold and first buffer slots) took the switching nets from 39.2 to
-   37.4 fF, and about 1.75 fF of ``sense`` is the threshold pMOS's own
-   drain strips, so the wiring cannot give back the 0.6 pJ. The row stays
-   open.
+1. The design as it stands: 3.62 pJ (all pixels at 1.2 V; 1.82 pJ
+   precharge, 1.80 pJ evaluation), against 2.78 pJ with every cell as a
+   schematic. A rearranged front end (note 8) took the switching nets from
+   39.2 to 37.4 fF only, because about 1.75 fF of ``sense`` is the
+   threshold pMOS's own drain strips and most of the rest is coupling
+   between neighbouring channel tracks.
+2. Threshold pMOS 12 um by 0.8 um in four fingers instead of 16 um, which
+   takes a quarter of its gate off the node and of its drain off ``sense``:
+   3.53 pJ and 4.69 ps per mV.
+3. The same with a 6 um node capacitor (54 fF instead of 74 fF): 3.43 pJ and
+   4.01 ps per mV.
+
+The node charge buys the lead, and the threshold pMOS's area buys its
+matching, so each step toward 3 pJ costs more lead than it saves energy:
+about 0.1 pJ for every 0.2 to 0.7 ps per mV. Reaching 3 pJ this way would
+leave the lead near 2 ps per mV and the 3 mV rows undecided. The energy
+row stays open with the design as it stands, at 3.62 pJ.
 
 7.13 Timestep too small on the tile supply
 ------------------------------------------
