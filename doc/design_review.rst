@@ -69,13 +69,15 @@ The first review found the following cases.
        slow edges.
      - serious
      - Sharp arrival drivers (1.4 ps per fF in a scratch deck of the
-       detectors, not kept), equal gate load on all nine arrival nets, 5 fF
-       estimated on each.
-     - ``make arrival-load`` (typical, schematic): 1 fF more on a
-       neighbour's arrival net moves the arbiter margins by 0.13 and 0.20 ps
-       (0.04 and 0.07 mV at 2.96 ps per mV), on the centre's by 1.07 and
-       0.97 ps (0.36 and 0.33 mV). The runs on the extracted centre cell wait
-       for the layout.
+       detectors, not kept), equal gate load on all nine arrival nets, and
+       each neighbour's arrival wire made up to the centre's extracted
+       26.1 fF in ``cells/tile.spice``.
+     - ``make arrival-load`` (typical, extracted centre cell and front
+       ends): 1 fF more on a neighbour's arrival net moves the arbiter
+       margins by 0.12 and 0.30 ps (0.03 and 0.06 mV at 4.4 and 5.0 ps per
+       mV, from the 2 mV case of the same run), on the centre's by 1.29 and
+       1.22 ps (0.29 and 0.25 mV). On the schematic the same run gave 0.13
+       and 0.20 ps, and 1.07 and 0.97 ps.
    * - R6
      - A bisection search passes a stuck flag as zero sigma and costs more
        CPU time than CI has.
