@@ -549,8 +549,31 @@ attempts on the redesigned front end are listed below.
    The other samples had a flip beyond 25 mV or did not bracket one within
    six transients.
 
-The branch alone accounts for about 5 to 6 mV at typical (note 7.7), and
-the maximum of eight neighbours adds about 0.6 of that again. The rest
+With the front end drawn (note 7.12) the design counts its attempts afresh.
+They are listed below, at typical unless named, with every front end and
+the centre cell extracted. Attempts 2 and 3 are scratch runs of the
+``offset`` bench that were stopped after their first 24 and 25 samples;
+the same samples of attempt 1 are given beside them.
+
+1. The design as it stands, 80 samples of the ``signoff run`` of
+   ``make test`` on a clean clone of commit 83c92d6: at typical 31 of 40
+   samples gave figures, with a sigma of 8.3 mV for the maximum (mean
+   -0.9 mV) and 7.4 mV for the minimum (mean -9.8 mV); at slow 18 of 40,
+   with 7.4 and 6.9 mV (mean of the minimum -13.8 mV). On samples 1 to 24:
+   21 figures, 7.3 and 6.6 mV.
+2. Cascode 3 um by 1.6 um instead of 1.5 um by 0.8 um, four times the
+   area: on samples 1 to 24, 21 figures, 7.5 mV (mean +3.4 mV) and 8.6 mV
+   (mean -7.7 mV). No better.
+3. The same cascode and a 4 um by 0.3 um first-buffer nMOS instead of
+   2 um by 0.3 um: on samples 1 to 25, 17 figures, 7.1 mV (mean +4.2 mV)
+   and 6.0 mV (mean -6.3 mV), against 7.6 and 6.7 mV for attempt 1 on the
+   same samples, but with five more samples that bracket no flip.
+
+Neither change moves the sigma much, and both add gate charge against the
+energy row, so the offset is not set by these two devices alone. The
+branch alone accounted for about 5 to 6 mV at typical on the schematic
+(note 7.7), and the maximum of eight neighbours adds about 0.6 of that
+again. The rest
 comes from the detectors and arbiters, whose drawn devices are at minimum
 length. The negative mean of the minimum flip point is the AND tree's lag
 with eight inputs together against a replica bias of 10.3 ps.
@@ -680,7 +703,7 @@ below compares them with their schematics (typical).
      - 21.4 fF
      - 0.158 and 0.256 ns (lone request to grant)
    * - ``first_arrival``
-     - 934 um2
+     - 993 um2
      - 99.3 fF
      - 204 to 206 and 249 to 254 ps
    * - ``last_arrival``
@@ -832,3 +855,78 @@ crossings with a hot die or best-case capacitors the OR replica does not
 reset within the 0.7 ns that the ``skew`` stimulus leaves between events,
 so the bench gives no value, as at the locked slow corner. The remaining
 ``skew`` and ``testmode`` runs were not made.
+
+These crossings were run with the front end as a schematic and before the
+``skew`` stimulus left 1.5 ns for the reset (note 7.14). They have not been
+repeated on the extracted centre cell.
+
+10 Run time
+===========
+
+A whole-tile evaluation costs 20 to 50 s of one core, almost all of it in
+the PSP model evaluations of about 650 devices (some 10 ms a Newton
+iteration, 2,000 to 3,500 iterations an evaluation). An idle microsecond of
+line settling cost about as much as an evaluation, so every bench that does
+not test settling or consecutive evaluations now starts each evaluation from
+the precharge operating point, where the 20 kohm lines are solved exactly:
+the ``step``, ``resolution``, ``speed``, ``energy``, ``lead`` and ``tie``
+benches and all but the first ``function`` pattern, which still follows a
+supply ramp and 1 us of precharge. The ``setup`` bench keeps its pixel step
+one setup time before release, and ``speed`` and ``energy`` still release
+twice in one run, the second time after a 10 ns precharge. A looser
+``reltol`` did not help: at 1e-3 the same evaluation took more Newton
+iterations, not fewer. The CPU time of one run of each bench at typical,
+with the centre cell and front ends extracted, is given below (s, one core,
+with other runs sharing the machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in ``signoff run``
+     - One run
+   * - ``offset`` (one sample, up to seven ngspice runs)
+     - 80
+     - 130 to 140
+   * - ``testmode``
+     - 3
+     - 815
+   * - ``function``
+     - 3
+     - 615
+   * - ``resolution``
+     - 1
+     - 445
+   * - ``skew``
+     - 3
+     - 290 to 330
+   * - ``energy``
+     - 1 and the planted fault
+     - 250 to 270
+   * - ``setup``
+     - 3
+     - 230
+   * - ``speed``
+     - 12
+     - 170
+   * - ``tie``, ``border``, ``lead``
+     - 3 each
+     - 100, 90, 75
+   * - ``step``
+     - 12
+     - 70
+
+The ``offset`` bench takes about half of the CPU time, and its 80 samples
+already run the fewest transients that bracket two flip points. The sign-off of
+``signoff/monarc.toml`` took about 4450 s of the 5007 s of ``make test`` on a
+clean clone of commit 83c92d6 on eight cores (3979 s for the rows, 465 s
+for the planted fault), against the 30 minute aim, with two other
+simulations sharing the machine for its last 40 minutes. The three
+``testmode`` runs, the longest single runs, left most of the cores idle
+near the end. No run on two cores has been made.
+
+``signoff sim --schematic`` on ``signoff/monarc.toml`` defines the front end
+twice once the centre cell is listed, because the centre's schematic brings
+its leaves along, and ngspice then refuses the line loads' m=8. The
+schematic view therefore has its own configuration, ``signoff/schematic.toml``,
+which leaves the centre cell to the decks' own include.

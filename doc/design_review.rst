@@ -173,8 +173,9 @@ with the runs that now cover them.
        movement difference of two lines 3 mV apart.
      - ``lead`` bench at every corner (rows ``release_lift``,
        ``line_difference``, ``lead_high``), then ``resolution`` and
-       ``offset``. The lift is 44 mV and the lead 4.66 ps per mV at
-       typical, under its 5 ps budget (design notes 7.6).
+       ``offset``. On the extracted centre cell and front ends the lift
+       is 44 mV and the lead 4.91 ps per mV at typical, under its 5 ps
+       budget (design notes 7.8 and 7.12).
    * - R11
      - The short evaluate switch reaches the pixel with a gain of 1.16, and
        the pixel device's current factor and width error over a low gm/ID,
@@ -189,7 +190,9 @@ with the runs that now cover them.
      - serious
      - A lower pixel current with a smaller node at the same discharge
        time, a buffer chain of fanout three.
-     - ``energy`` row at its three patterns (design notes 7.5).
+     - ``energy`` row at its three patterns (design notes 7.5): met on
+       the schematic (2.78 pJ), missed on the extracted view, where the
+       drawn front end's wiring adds about 0.8 pJ (design notes 7.12).
    * - R13
      - Time-based confirmations fail samples on the mutex's own offset.
      - serious
@@ -199,11 +202,14 @@ with the runs that now cover them.
    * - R14
      - The sign-off and the main job overrun their run times.
      - moderate
-     - Six transients a sample, a 2 ns step cap outside the races, the
-       offset samples started first.
+     - Six transients a sample, each evaluation from the precharge
+       operating point, the offset samples started first.
      - Timed ``make test`` and ``make demo``, recorded in the README:
-       4391 s on 8 cores and 4 minutes on one core, both over their aims.
-       No two-core run has been made of this version.
+       5007 s on 8 cores with the centre cell and front ends extracted,
+       over its aim, and 90 s on one core for ``make demo``, within its
+       aim. Every evaluation now starts from the precharge operating point
+       where settling is not under test (design notes 10). No two-core run
+       has been made of this version.
    * - R15
      - No bench drives all nine pixels equal.
      - moderate

@@ -47,78 +47,80 @@ the project's own configuration.
 
 Each front end carries 0.49 pF of cap_cmim on its pixel input, so a pixel
 line with nine front ends holds about 5.4 pF and a 20 kohm driver settles
-with a time constant near 110 ns. The capacitance holds the lift of a line at
+with a time constant near 120 ns. The capacitance holds the lift of a line at
 release, when the pixel devices give back part of their channel charge, to
 about 45 mV at 1.2 V. A line at the array border with fewer front ends is
 lifted differently at release, so it must be made up with dummy front ends.
 
-When all nine pixels are equal, both arbiters still settle to logic levels
-within the 30 ns (`tie` bench, latest 24.2 ns at slow with 0.7 V on every
-pixel). Which flag a flat neighbourhood raises depends on the corner,
-because the trees' lead or lag with eight inputs switching together is of
-the same size as their replica biases. The flags raised are listed in the
-following table (schematic front ends, extracted detectors and arbiters).
-
-| Corner | 0.7 V | 0.95 V | 1.2 V |
-|---|---|---|---|
-| tt | neither | neither | neither |
-| slow | `flag_max` | both | both |
-| fast | `flag_max` | `flag_max` | `flag_max` |
+When all nine pixels are equal, neither flag rises, at every corner and at
+0.7, 0.95 and 1.2 V (`tie` bench, extracted centre cell and front ends), so
+a flat neighbourhood is flagged neither a maximum nor a minimum. The
+decision in a tie is set by the replica biases against the trees' delays
+with eight inputs switching together. With the front ends as schematics
+the flags of a flat neighbourhood had depended on the corner.
 
 ## 3 Results
 
 The figures below come from the `signoff run signoff/monarc.toml` of
-`make test` on a clean clone of commit f307de1 (the cells and benches of
-this version), with the kit's models and
-junctions computed by the kit. In that run the front ends and the control
-block are schematics with estimated wire loads, and the detectors and
-arbiters are their extracted layouts (capacitance only). This view is
-called *mixed* below. No row is yet judged with the whole centre cell
-extracted. A row that is not met is listed in `signoff/pending` with its
-figure. The energy figure is from a rerun of the `energy` bench at typical
-after its time step cap was lowered, because that run stopped one pattern
-with "timestep too small" (design notes 7.5).
+`make test` on a clean clone of commit 83c92d6, with the kit's models. In
+that run every front end and the whole centre cell (front end, detectors
+and mutexes) are their extracted layouts, capacitance only, and the control
+block and the tile's wiring between cells are schematics with estimated
+loads. This view is called *extracted* below. The specification names the
+energy row on the schematic, and it is judged here on the extracted view,
+which is stricter: 2.78 pJ with the front ends as schematics (a scratch run
+of the `energy` bench at typical) against 3.62 pJ extracted. The resolution
+rows, named on both views, also run on the schematic in
+`signoff/schematic.toml`. A row that is not met is listed in
+`signoff/pending` with its figure. The offset rows give no figure in the
+sign-off, because 9 samples at typical and 22 at slow flip beyond 25 mV or
+bracket no flip within six transients; the sigmas in the table are those of
+the other samples, read from the bench logs of the same run.
 
 The figures of the specification's rows are given in the following table.
 
 | Row | Limit | Figure | View | Corners | Bench | Status |
 |---|---|---|---|---|---|---|
-| Wrong or unresolved flags over 12 patterns (`function_typ`, `function_corners`) | 0 | 0 | mixed | tt, slow, fast | `function` | met |
-| Wrong flags, 3 mV steps at 1.2 V (`resolution_high`) | 0 | 0 of 12 | mixed | tt | `resolution` | met |
-| Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 12 | mixed | tt | `resolution` | met |
-| Wrong flags, 10 mV step at 1.2 V (`step_high`) | 0 | 0 | mixed | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
-| Wrong flags, 5 mV step at 0.7 V (`step_low`) | 0 | 0 | mixed | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
-| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 7.9 mV tt (31 of 40 samples), 10.0 mV slow (23 of 40) | mixed | tt, slow | `offset` | open |
-| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 8.0 mV tt (31 of 40 samples), 10.0 mV slow (23 of 40) | mixed | tt, slow | `offset` | open |
-| Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 22.6 ns (ss, 1.08 V, -20 C) | mixed | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
-| Energy per evaluation (`energy`) | 3 pJ | 2.92 pJ (all pixels at 1.2 V) | mixed | tt | `energy` | met |
-| Test-mode steps passed (`test_steps`) | 18 | 18 | mixed | tt, slow, fast | `testmode` | met |
-| Pass pin after start (`test_time`) | 2000 ns | 1258 ns | mixed | tt, slow, fast | `testmode` | met |
+| Wrong or unresolved flags over 12 patterns (`function_typ`, `function_corners`) | 0 | 0 | extracted | tt, slow, fast | `function` | met |
+| Wrong flags, 3 mV steps at 1.2 V (`resolution_high`) | 0 | 0 of 12 | extracted | tt | `resolution` | met |
+| The same on the schematic | 0 | 2 of 12 (centre at 1.197 V flagged the maximum) | schematic | tt | `resolution` | open |
+| Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 12, also on the schematic | extracted, schematic | tt | `resolution` | met |
+| Wrong flags, 10 mV step at 1.2 V (`step_high`) | 0 | 0 | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
+| Wrong flags, 5 mV step at 0.7 V (`step_low`) | 0 | 0 | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
+| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 8.3 mV tt (31 of 40 samples), 7.4 mV slow (18 of 40) | extracted | tt, slow | `offset` | open |
+| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 7.4 mV tt (31 of 40 samples, mean -9.8 mV), 6.9 mV slow (18 of 40, mean -13.8 mV) | extracted | tt, slow | `offset` | open |
+| Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 27.2 ns (ss, 1.08 V, 85 C) | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
+| Energy per evaluation (`energy`) | 3 pJ | 3.62 pJ (all pixels at 1.2 V) | extracted | tt | `energy` | open |
+| Test-mode steps passed (`test_steps`) | 18 | 18 | extracted | tt, slow, fast | `testmode` | met |
+| Pass pin after start (`test_time`) | 2000 ns | 1258 ns | extracted | tt, slow, fast | `testmode` | met |
 | Model rows, agreement, logic bench and reset, flow | | not built | | | | open |
 
 The project's own rows are given in the following table.
 
 | Row | Limit | Figure | View | Corners | Bench | Status |
 |---|---|---|---|---|---|---|
-| Arrival lead per mV at 1.2 V (`lead_high`) | 5 ps/mV | 4.24 ps/mV (tt); 5.85 slow, 2.81 fast (printed only) | schematic | tt | `lead` | open |
-| Release lift of a 1.2 V line (`release_lift`) | 50 mV | 44.3 mV | schematic | tt | `lead` | met |
-| Movement difference of two lines 3 mV apart (`line_difference`) | 0.3 mV | 0.005 mV | schematic | tt | `lead` | met |
-| OR and AND tree spread | 5 ps | 29.5 and 18.8 ps | extracted | tt | `skew` | open |
-| OR and AND replica bias | 10 ps | 33.5 and 10.3 ps | extracted | tt | `skew` | open |
-| OR replica bias less spread | 2 ps tt, 0 elsewhere | 4.0 ps tt, 1.3 ps fast, no value at slow | extracted | tt, slow, fast | `skew` | open at slow |
-| AND replica bias less spread | 2 ps tt, 0 elsewhere | -8.4 ps tt, -9.6 ps fast, no value at slow | extracted | tt, slow, fast | `skew` | open |
-| Arbiter input edge mismatch | 2 ps | 2.68 (OR) and 0.64 ps (AND) | extracted | tt | `skew` | OR open |
-| Wrong flags with a 0.5 V centre step one setup time before release (`pixel_setup`) | 0 | 0 | mixed | tt, slow, fast | `setup` | met |
-| Pixel line error at release after 1 us (`pixel_settling`) | 0.1 mV | 0.094 mV (slow) | mixed | tt, slow, fast | `setup` | met |
-| Wrong flags, 5 mV at 0.7 V with a border line made up to nine front ends (`border_line`) | 0 | 0 | mixed | tt, slow, fast | `border` | met |
-| Unresolved flags with all nine pixels equal (`tie_resolved`) | 0 | 0 | mixed | tt, slow, fast | `tie` | met |
-| Latest flag settling with all nine pixels equal (`tie_time`) | 30 ns | 24.2 ns (slow, 0.7 V) | mixed | tt, slow, fast | `tie` | met |
+| Arrival lead per mV at 1.2 V (`lead_high`) | 5 ps/mV | 4.91 ps/mV (tt); 6.41 slow, 3.54 fast (printed only) | extracted | tt | `lead` | open |
+| Release lift of a 1.2 V line (`release_lift`) | 50 mV | 44.2 mV | extracted | tt | `lead` | met |
+| Movement difference of two lines 3 mV apart (`line_difference`) | 0.3 mV | 0.002 mV | extracted | tt | `lead` | met |
+| OR and AND tree spread | 5 ps | 29.7 and 19.5 ps | extracted | tt | `skew` | open |
+| OR and AND replica bias | 10 ps | 29.2 and 12.8 ps | extracted | tt | `skew` | open |
+| OR replica bias less spread | 2 ps tt, 0 elsewhere | -0.53 ps tt, -0.25 ps slow, +0.69 ps fast | extracted | tt, slow, fast | `skew` | open |
+| AND replica bias less spread | 2 ps tt, 0 elsewhere | -6.7 ps tt, +0.28 ps slow, -9.3 ps fast | extracted | tt, slow, fast | `skew` | open |
+| Arbiter input edge mismatch | 2 ps | 2.73 (OR) and 0.73 ps (AND) | extracted | tt | `skew` | OR open |
+| Wrong flags with a 0.5 V centre step one setup time before release (`pixel_setup`) | 0 | 0 | extracted | tt, slow, fast | `setup` | met |
+| Pixel line error at release after 1 us (`pixel_settling`) | 0.1 mV | 0.062 mV tt, 0.116 mV slow, 0.025 mV fast | extracted | tt, slow, fast | `setup` | open at slow |
+| Wrong flags, 5 mV at 0.7 V with a border line made up to nine front ends (`border_line`) | 0 | 0 | extracted | tt, slow, fast | `border` | met |
+| Unresolved flags with all nine pixels equal (`tie_resolved`) | 0 | 0 | extracted | tt, slow, fast | `tie` | met |
+| Latest flag settling with all nine pixels equal (`tie_time`) | 30 ns | 0 ns (no flag leaves its low level) | extracted | tt, slow, fast | `tie` | met |
 
 The OR tree's replica must lead by more than the tree's spread, and the AND
-tree's replica must trail by less than the 12.7 ps that a 3 mV step gives at
-1.2 V, so the AND margin is left negative to hold the 3 mV decision. The
-front-end redesign, its attempts and the crossed-corner runs are recorded in
-`doc/design_notes.rst` section 7 and 9.
+tree's replica must trail by less than the lead of a 3 mV step at 1.2 V, so
+the AND margin is left negative to hold the 3 mV decision. The energy and
+the lead are traded through the node charge and the threshold device's
+area, and three attempts on the drawn design (design notes 7.12) show that
+the 3 pJ row cannot be met without losing the 3 mV decision. The front-end
+redesign, its attempts, the layout and the crossed-corner runs are recorded
+in `doc/design_notes.rst` sections 7 to 9.
 
 ## 4 Layout
 
@@ -171,21 +173,25 @@ make test     # the unit tests, the layouts, then the sign-off of every configur
 ```
 
 `.ci/run` checks the tools, installs the Python packages of
-`requirements.txt` and calls `make test`. `make layout` draws the leaves
-into `build/layout/` and `make layout-check` signs off each drawn leaf on
-its own. `make sizing` rebuilds the gm/ID and delay tables and
+`requirements.txt` and calls `make test`. `make layout` draws the centre
+cell and its leaves into `build/layout/` and writes the front end's
+extracted netlist for the tile, and `make layout-check` signs off each
+drawn cell on its own. `make demo` runs on `signoff/schematic.toml`, the
+tile with every cell from its schematic. `make sizing` rebuilds the gm/ID and delay tables and
 `doc/sizing_tables.png`. `make discharge`, `make arrival-load` and
 `make crossed` are the recorded sweeps of the design notes and the design
 review. The generated decks (`benches/demo.sp`, `benches/function.sp`,
-`benches/resolution.sp`, `benches/step.sp`) are rebuilt by `make decks`
-from `benches/make_decks.py`.
+`benches/resolution.sp`, `benches/resolution_schematic.sp`,
+`benches/step.sp`) are rebuilt by `make decks` from
+`benches/make_decks.py`.
 
-`make test` took 4391 s on this machine's eight cores in the run of
-section 3, 3729 s of it in the specification rows of
-`signoff/monarc.toml`, against a 30 minute aim. The `offset` bench, 80
-samples of up to seven ngspice runs, and the `function` bench at three
-corners take most of it. No two-core run has been made of this version.
-`make demo` took 4 minutes on one core, against a 2 minute aim.
+`make test` took 5007 s on this machine's eight cores in the run of
+section 3, about 4450 s of it in `signoff/monarc.toml` (3979 s for the
+rows, 465 s for the planted fault), against a 30 minute aim. Two other
+simulations shared the machine for the last 40 minutes of that run. The `offset` bench, 80 samples of up to seven ngspice runs,
+takes about half of the CPU time (design notes section 10). No two-core run
+has been made of this version. `make demo` took 90 s on one core, with
+other runs sharing the machine.
 
 ## 6 Files
 
