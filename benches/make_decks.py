@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# make_decks.py   Writes the function, resolution and step decks
+# make_decks.py   Writes the generated tile decks
 # ----------------------------------------------------------------------------
 """Each deck evaluates the tile in its array fixture once for each pattern.
 
@@ -242,19 +242,15 @@ def main(argv=None):
     out = Path(args.out)
     write_deck("function bench", [("wrong", function_patterns())], out / "function.sp",
                STEP_NS, ramp_first=True)
-    write_deck("resolution bench",
-               [("wrong_high", resolution_patterns([1.194, 1.197, 1.200])),
-                ("wrong_low", resolution_patterns([0.700, 0.702, 0.705]))],
-               out / "resolution.sp", STEP_NS)
-    write_deck("resolution bench",
-               [("wrong_high", resolution_patterns([1.194, 1.197, 1.200])),
-                ("wrong_low", resolution_patterns([0.700, 0.702, 0.705]))],
-               out / "resolution_schematic.sp", STEP_NS, schematic=True)
+    resolution = [("wrong_high", resolution_patterns([1.194, 1.197, 1.200])),
+                  ("wrong_low", resolution_patterns([0.700, 0.702, 0.705]))]
+    write_deck("resolution bench", resolution, out / "resolution.sp", STEP_NS)
+    write_deck("resolution bench", resolution, out / "resolution_schematic.sp", STEP_NS, schematic=True)
     write_deck("demo bench", [("wrong", demo_patterns())], out / "demo.sp", STEP_NS, schematic=True)
     write_deck("step bench",
-                      [("wrong_high", step_patterns(1.200, 1.190)),
-                       ("wrong_low", step_patterns(0.705, 0.700))],
-                      out / "step.sp", STEP_NS)
+               [("wrong_high", step_patterns(1.200, 1.190)),
+                ("wrong_low", step_patterns(0.705, 0.700))],
+               out / "step.sp", STEP_NS)
     return 0
 
 
