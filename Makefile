@@ -82,7 +82,7 @@ layout-check: layout
 # ----------------------------------------------------------------------------
 
 crossed: layout
-	bash benches/crossed.sh
+	JOBS=$(JOBS) bash benches/crossed.sh
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -6,9 +6,14 @@ import math
 import re
 from dataclasses import dataclass
 
+# The flag search steps on a 1 mV grid. The flip is then known to within
+# +/-0.5 mV (0.29 mV rms, which adds 0.2 % to a 5 mV sigma), and a flag whose
+# mutex decides up to one step away from the time zero still brackets in two
+# runs. On a 0.5 mV grid 24 of 80 samples of the extracted tile ran out of
+# transients (doc/design_notes.rst 7.15).
 WINDOW = 0.025              # V either side of the neighbours
-STEP = 0.0005               # V, centre step of the flag search
-PAIR_STEPS = 4              # least distance of the second estimate run, in steps
+STEP = 0.001                # V, centre step of the flag search
+PAIR_DISTANCE = 0.002       # V, least distance of the second estimate run
 RUNS = 6                    # transients a sample, estimate pair included
 LEAD = 4.5e-9               # s/V, places the second estimate run only
 CURVED_SPAN = 0.003         # V, runs spread this far fit a parabola
@@ -229,8 +234,9 @@ class Search:
         guesses = [-margins[kind] / (POLARITY[kind] * LEAD) for kind in KINDS]
         farther = max(guesses, key=abs)
         index = math.floor(farther / self.step + 0.5)
-        if abs(index) < PAIR_STEPS:
-            index = PAIR_STEPS if farther >= 0 else -PAIR_STEPS
+        least = max(1, math.ceil(PAIR_DISTANCE / self.step - 1e-9))
+        if abs(index) < least:
+            index = least if farther >= 0 else -least
         return max(-self.limit, min(self.limit, index))
 
     def estimate(self):

@@ -9,8 +9,9 @@ north). Every evaluation is its own transient from the precharge operating
 point, where the 20 kohm pixel lines are solved exactly, so a run needs
 neither the supply ramp nor the microsecond of line settling that the
 array's pixel setup time gives. The first evaluation of the function deck
-starts from a supply ramp with ctrl low instead, followed by a precharge of
-one setup time. The flags are read 1 ns before ctrl falls. The expected
+starts from a supply ramp with ctrl low instead, followed by the plan's 1 us
+precharge; the pixel sources hold their levels from the start, so the lines
+have the ramp and that microsecond, one setup time (1.1 us), to settle. The flags are read 1 ns before ctrl falls. The expected
 flags come from the exact comparison. The setup bench covers the settling
 of a pixel line after a change, and the speed, energy and test-mode benches
 evaluate the tile several times within one transient.

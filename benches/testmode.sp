@@ -85,7 +85,13 @@ shell rm -f testmode.vvp
 shell iverilog -g2012 -o testmode.vvp $ROOT/benches/testmode_cosim.sv $ROOT/benches/testmode_checker.sv $ROOT/rtl/test_sequencer.sv
 
 save v(start) v(done) v(pass) v(driver_supply) v(flag_max) v(flag_min) v(count0) v(count1) v(count2) v(count3) v(count4)
-tran 0.5n 2.1u
+
+* d_cosim cannot take Icarus back in time. With ngspice's own step cap of
+* 0.5 ns the solver rejected steps that ended on a clock edge after Icarus
+* had run to that edge, at the hot, low-supply crossings (time reversal,
+* doc/design_notes.rst 7.17). A 0.2 ns cap keeps those steps short, at no
+* cost in CPU time.
+tran 0.5n 2.1u 0 0.2n
 
 * step count from the checker
 meas tran supply_level find v(driver_supply) at=2.09u

@@ -537,8 +537,9 @@ missed.
 7.11 Decision offset at 1.2 V
 -----------------------------
 
-The ``offset`` bench now steps the centre 0.5 mV at a time from a time-based
-estimate until each flag changes, six transients a sample at most. The
+The ``offset`` bench now steps the centre 0.5 mV at a time (1 mV since note
+7.15) from a time-based estimate until each flag changes, six transients a
+sample at most. The
 attempts on the redesigned front end are listed below.
 
 1. The design as it stands, 80 samples of the ``signoff run`` of
@@ -570,7 +571,30 @@ the same samples of attempt 1 are given beside them.
    same samples, but with five more samples that bracket no flip.
 
 Neither change moves the sigma much, and both add gate charge against the
-energy row, so the offset is not set by these two devices alone. The
+energy row, so the offset is not set by these two devices alone.
+
+With the flag search on its 1 mV grid (note 7.15) the design of attempt 1
+gave the figures below (``signoff sim signoff/monarc.toml offset``, 80
+samples, every front end and the centre cell extracted). The samples that
+the 0.5 mV grid lost were among the widest, so the sigmas over all samples
+are larger than those of attempt 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples with figures
+     - Maximum: sigma, mean
+     - Minimum: sigma, mean
+   * - tt
+     - 40 of 40
+     - 8.91 mV, -1.1 mV
+     - 8.05 mV, -10.2 mV
+   * - slow
+     - 32 of 40 (7 flip beyond 25 mV, 1 bracketed to 5 mV only)
+     - 10.05 mV, 0.0 mV
+     - 9.33 mV, -12.6 mV
+ The
 branch alone accounted for about 5 to 6 mV at typical on the schematic
 (note 7.7), and the maximum of eight neighbours adds about 0.6 of that
 again. The rest
@@ -680,6 +704,62 @@ figures on the extracted detectors are given below (``skew`` bench, ps).
 The OR margin, met at typical in the shorter window, is now missed there by
 0.5 ps.
 
+7.15 Flag search grid of the offset bench
+----------------------------------------
+
+In the run of note 7.11 (attempt 1 on the drawn design), 24 of the 80
+samples gave no figure because a flag was not bracketed within six
+transients, against 7 whose flip lay beyond 25 mV. The mutex time
+differences of those runs are read well, but each arbiter decides a little
+away from the time zero: on the samples that did give figures, the time
+difference at the flip point has a sigma of 1.7 ps at the maximum mutex and
+1.5 ps at the minimum one, about a third of a millivolt at 4.5 to 5 ps per
+mV. On a 0.5 mV grid such an arbiter offset often takes a third run for
+that flag, and two estimate runs and two flags leave only two runs each.
+Cause: the grid was finer than the arbiters' own offset. Fix: the flag
+search steps on a 1 mV grid (``benches/flip_point.py``). A flip is then
+known to within +/-0.5 mV, 0.29 mV rms, which adds 0.2 % to a 5 mV sigma.
+In a scratch run (not kept) of the search on the unit tests' tile
+stand-in, 1,902 drawn samples with both time zeros within 24 mV (means +4
+and -10 mV, sigma 8 mV, arbiter offsets of sigma 2 ps, seed 1), 207 gave
+no figure on the 0.5 mV grid and 4 on the 1 mV grid. The figures of the bench on the
+extracted tile are in note 7.11.
+
+7.16 Pixel setup time restated for the extracted front end
+-----------------------------------------------------------
+
+The plan set the pixel setup time near 1 us for the front end with its
+0.49 pF input capacitor and left it to be restated for the final front
+end. Drawn, each of the nine front ends on a line adds 18.4 fF of wiring
+on its pixel net, and at the slow corner (worst-case capacitors) the line
+settled to 0.116 mV of its level 1 us after a 0.5 V step, against the
+0.1 mV of ``pixel_settling`` (``signoff run`` of commit 83c92d6); the line's
+time constant is about 120 ns. Cause: the 1 us figure was set on the
+schematic. Fix: the pixel setup time is 1.1 us for a 20 kohm driver with
+nine front ends on the line. The ``setup`` bench steps the centre 1.1 us
+before each release and gave 0.05 mV at slow (``signoff sim
+signoff/monarc.toml setup --corner slow``, extracted front ends and centre
+cell). The first ``function`` evaluation keeps the plan's 1 us precharge
+after a 100 ns supply ramp, with the pixel sources at their levels from the
+start, so its lines also settle for 1.1 us.
+
+7.17 Time reversal in the test-mode co-simulation
+-------------------------------------------------
+
+At the crossings ss, 1.08 V, 85 C and ff, 1.08 V, 85 C (``make crossed``,
+extracted tile) the ``testmode`` run logged 24 and 10 errors "time reversal
+in Icarus Shim VPI", and the sign-off took no value from it, although the
+checker passed all 18 steps at 1258.1 ns. ngspice had rejected a time step
+that ended on a clock edge after d_cosim had already run Icarus to that
+edge, and Icarus cannot step back. Cause: the transient ran with ngspice's
+own step cap, 0.5 ns, so the step onto each clock edge was long enough to
+be rejected. Fix: a 0.2 ns step cap in ``benches/testmode.sp``. In scratch
+runs of the first 300 ns at ss, 1.08 V, 85 C the old deck logged 8 time
+reversals and took 242 s, the new one none in 238 s. With the new deck the
+whole run passed all 18 steps at 1258.1 ns without a time reversal at both
+crossings (section 9) and at typical (``signoff sim signoff/monarc.toml
+testmode --corner tt``).
+
 8 Layout
 ========
 
@@ -782,40 +862,64 @@ The locked corners pair the slow process with a low supply and cold, and
 the fast one with a high supply and hot. ``make crossed`` runs each block's
 shortest bench once at the crossings that the specification's ranges also
 allow, from the configuration ``benches/crossed.toml``, which repeats the
-locked limits where a bench has one and is not part of the sign-off. The
-discharge of one front end on a pixel line with nine front ends, from the
-evaluate edge to the arrival at VDD/2, is given below in ns (``discharge``
-bench, schematic front end).
+locked limits where a bench has one and is not part of the sign-off. Its
+view is that of ``signoff/monarc.toml``: every front end from its
+extraction and the centre cell (front end, detectors, mutexes) from its
+layout, capacitance only. The runs below are those of ``make crossed`` on
+the committed design (``JOBS=4``), with ``testmode`` at ss, 1.08 V, 85 C
+and ff, 1.08 V, 85 C run again after the fix of note 7.17.
+
+The discharge of one front end on a pixel line with nine front ends, from
+the evaluate edge to the arrival at VDD/2, and the ``centre`` bench (flags
+with every neighbour 80 ps early or late, and the flag delay) are given
+below.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Pixel 0.7 V
-     - Pixel 1.2 V
+     - Discharge, pixel 0.7 V
+     - Discharge, pixel 1.2 V
+     - ``centre``: wrong flags, flag delay
    * - ss, 1.32 V, -20 C
-     - 20.15
-     - 4.92
+     - 24.46 ns
+     - 5.93 ns
+     - 0, 0.52 ns
    * - ss, 1.08 V, 85 C
-     - 20.40
-     - 7.56
+     - 25.07 ns
+     - 9.14 ns
+     - 0, 0.89 ns
    * - ff, 1.32 V, -20 C
-     - 8.12
-     - 2.72
+     - 10.42 ns
+     - 3.39 ns
+     - 0, 0.33 ns
    * - ff, 1.08 V, 85 C
-     - 8.00
-     - 3.89
+     - 10.51 ns
+     - 4.88 ns
+     - 0, 0.52 ns
    * - ss with bcs capacitors and resistors
-     - 18.50
-     - 5.86
+     - 22.42 ns
+     - 7.05 ns
+     - 0, 0.90 ns
    * - ff with wcs capacitors and resistors
-     - 8.70
-     - 3.46
+     - 11.64 ns
+     - 4.38 ns
+     - 0, 0.35 ns
 
-Every crossing discharges within the 23 ns budget, and the slowest is ss,
-1.08 V, 85 C at 0.7 V. The other short benches gave the figures below
-(``make crossed``, front end as a schematic, detectors and arbiters
-extracted). Margins are in ps, OR then AND, against at least 0.
+On the schematic the same crossings discharged in 8.0 to 20.4 ns at 0.7 V.
+The extracted front end's wiring (note 7.12) makes the slow discharges 2 to
+5 ns longer, and at the slow process they miss the plan's 23 ns budget. The
+sign-off now holds that budget as a row of its own, ``discharge_budget``,
+at the slow process over both supplies and temperature extremes, where
+``signoff sim signoff/monarc.toml discharge --corner slow`` gave 24.46 to
+25.29 ns, the longest at 1.08 V, -20 C. The 30 ns ``valid_time`` row still
+holds at all of them with at least 2.8 ns to spare (27.2 ns at ss, 1.08 V,
+85 C), against the plan's 5 ns margin. A shorter discharge shortens the
+lead of note 7.8 in proportion, and the lead at 1.2 V (4.91 ps per mV) is
+already under its budget, so the row is listed in ``signoff/pending``.
+
+The other short benches gave the figures below. Margins are in ps, OR then
+AND, against at least 0.
 
 .. list-table::
    :header-rows: 1
@@ -825,40 +929,37 @@ extracted). Margins are in ps, OR then AND, against at least 0.
      - ``skew``: replica bias less spread
      - ``testmode``
    * - ss, 1.32 V, -20 C
-     - 21.0 ns
-     - 2.1, -4.4
-     - 18 steps, 1258 ns
+     - 25.4 ns
+     - -1.95, -3.06
+     - 18 steps, 1258.1 ns
    * - ss, 1.08 V, 85 C
-     - 22.2 ns
-     - no value
-     - not run
+     - 27.2 ns
+     - -1.38, -4.65
+     - 18 steps, 1258.1 ns
    * - ff, 1.32 V, -20 C
-     - 8.7 ns
-     - 1.0, -6.7
-     - not run
+     - 11.0 ns
+     - +0.68, -6.49
+     - 18 steps, 1258.1 ns
    * - ff, 1.08 V, 85 C
-     - 9.0 ns
-     - 5.2, -12.9
-     - not run
+     - 11.7 ns
+     - +1.62, -11.0
+     - 18 steps, 1258.1 ns
    * - ss with bcs capacitors and resistors
-     - 19.9 ns
-     - no value
-     - not run
+     - 24.0 ns
+     - -0.25, +0.28
+     - 18 steps, 1258.1 ns
    * - ff with wcs capacitors and resistors
-     - 9.5 ns
-     - not run
-     - not run
+     - 12.5 ns
+     - +0.69, -9.32
+     - 18 steps, 1258.1 ns
 
-The ``speed`` row holds at every crossing. The AND margin is negative
-there as at the locked corners (``signoff/pending``), and at the two slow
-crossings with a hot die or best-case capacitors the OR replica does not
-reset within the 0.7 ns that the ``skew`` stimulus leaves between events,
-so the bench gives no value, as at the locked slow corner. The remaining
-``skew`` and ``testmode`` runs were not made.
-
-These crossings were run with the front end as a schematic and before the
-``skew`` stimulus left 1.5 ns for the reset (note 7.14). They have not been
-repeated on the extracted centre cell.
+The ``speed``, ``centre`` and ``testmode`` rows hold at every crossing. The
+detectors carry no resistor or capacitor of the kit, so their ``skew``
+figures with crossed passives equal those of the locked slow and fast
+corners. The skew margins are negative at most crossings as at the locked
+corners, and the crossed rows are listed in ``signoff/pending`` beside the
+locked ones. The OR margin is worst at ss, 1.32 V, -20 C (-1.95 ps), where
+the OR tree's spread (28.3 ps) outgrows its replica's lead (26.4 ps).
 
 10 Run time
 ===========
@@ -917,7 +1018,29 @@ with other runs sharing the machine).
      - 70
 
 The ``offset`` bench takes about half of the CPU time, and its 80 samples
-already run the fewest transients that bracket two flip points. The sign-off of
+already run the fewest transients that bracket two flip points. Three more
+ways to cut the run time were tried on the extracted tile:
+
+1. A shorter race for the offset samples: every run after the first would
+   end 3 ns after the first run's latest mutex input instead of 19.65 ns
+   after the start. In a scratch run of the first race of sample 1 at
+   typical, ending at 9.95 ns took 2,139 Newton iterations against 2,260
+   to 19.65 ns (29.8 and 29.7 s with the machine loaded; 6.65 ns took
+   1,104): the race itself, not the idle evaluation after it, holds the
+   CPU time, so the change was not kept.
+2. Looser solver tolerances on the same run: ``abstol=1e-10`` took 2,222
+   iterations, ``vntol=1e-5`` 2,261, and both with ``chgtol=1e-15`` 3,476,
+   against 2,260, so none was kept. A looser ``reltol`` had not helped
+   either (above).
+3. The order of the benches in ``signoff/monarc.toml``: ``signoff run``
+   starts the runs in that order, and in the run of commit 83c92d6 the
+   three ``testmode`` runs started 2,680 s in, behind the offset samples,
+   and ended 386 s after every other run, with five cores idle. The
+   longest single runs (``testmode``, ``function``, ``energy``,
+   ``resolution``, ``skew``) are now listed first and the benches of many
+   short runs (``offset``, ``speed``, ``step``) last. The plan had the
+   offset samples start first; they now fill the cores around the long
+   runs instead. The sign-off of
 ``signoff/monarc.toml`` took about 4450 s of the 5007 s of ``make test`` on a
 clean clone of commit 83c92d6 on eight cores (3979 s for the rows, 465 s
 for the planted fault), against the 30 minute aim, with two other

@@ -82,7 +82,7 @@ The first review found the following cases.
      - A bisection search passes a stuck flag as zero sigma and costs more
        CPU time than CI has.
      - serious
-     - Flip points from flag changes 0.5 mV apart, started from the mutex
+     - Flip points from flag changes 1 mV apart, started from the mutex
        input times; a run that is unbracketed within 25 mV, unresolved or out
        of transients fails.
      - Unit tests in ``tests/unit/test_flip_point.py``; ``offset`` bench.
@@ -132,7 +132,8 @@ plan and were shown on the schematic.
      - serious
      - A pixel setup time before release is specified for a 20 kohm
        driver: 400 ns for the first cut, 1 us since the pixel input carries
-       its cap_cmim (R10). The ``function`` and ``resolution`` benches
+       its cap_cmim (R10), 1.1 us for the extracted front end (design
+       notes 7.16). The ``function`` and ``resolution`` benches
        change the pixels exactly that long before each release.
      - ``setup`` bench: rows ``pixel_setup`` and ``pixel_settling``, and its
        log shows the 10 ns case.
@@ -169,7 +170,7 @@ with the runs that now cover them.
        gives only 3.9 ps per mV within the speed row.
      - serious
      - 0.49 pF of cap_cmim on each front end's pixel input, a 1 us pixel
-       setup time, lead budget 5 ps per mV, line budget set as the
+       setup time (1.1 us once extracted), lead budget 5 ps per mV, line budget set as the
        movement difference of two lines 3 mV apart.
      - ``lead`` bench at every corner (rows ``release_lift``,
        ``line_difference``, ``lead_high``), then ``resolution`` and
@@ -196,8 +197,9 @@ with the runs that now cover them.
    * - R13
      - Time-based confirmations fail samples on the mutex's own offset.
      - serious
-     - The time estimate only starts the search; the centre steps 0.5 mV
-       at a time until each flag changes, six transients a sample at most.
+     - The time estimate only starts the search; the centre steps 1 mV
+       at a time until each flag changes, six transients a sample at most
+       (0.5 mV left 24 of 80 samples unbracketed, design notes 7.15).
      - Unit tests in ``tests/unit/test_flip_point.py``; ``offset`` rows.
    * - R14
      - The sign-off and the main job overrun their run times.

@@ -16,6 +16,7 @@ PS = 1e-12
 VDD = 1.2
 REFERENCE = 1.2
 LEAD = 4.5e-9               # s/V, 4.5 ps per mV
+HALF_MV = 0.0005            # V, the finer grid of the Search cases
 
 
 def tile(max_flip, min_flip, max_zero=None, min_zero=None, flag_max=None, flag_min=None):
@@ -100,10 +101,12 @@ class Estimate(unittest.TestCase):
 
 
 class Search(unittest.TestCase):
+    """The search on a 0.5 mV grid."""
+
     def test_known_flips(self):
         # mutex decides 0.2 mV above the time zero for max and 0.2 mV below it for min
         tile_ = tile(max_flip=1.2012, min_flip=1.1953, max_zero=1.2010, min_zero=1.1955)
-        flips, state = search(tile_, VDD, REFERENCE)
+        flips, state = search(tile_, VDD, REFERENCE, step=HALF_MV)
         self.assertAlmostEqual(offset_mv(flips[MAXIMUM], REFERENCE), 1.25, places=6)
         self.assertAlmostEqual(offset_mv(flips[MINIMUM], REFERENCE), -4.75, places=6)
         # the second run goes to the farther flip, min's, and serves its bracket
@@ -111,7 +114,7 @@ class Search(unittest.TestCase):
 
     def test_known_flips_other_signs(self):
         tile_ = tile(max_flip=1.1921, min_flip=1.2088)
-        flips, _ = search(tile_, VDD, REFERENCE)
+        flips, _ = search(tile_, VDD, REFERENCE, step=HALF_MV)
         self.assertAlmostEqual(offset_mv(flips[MAXIMUM], REFERENCE), -7.75, places=6)
         self.assertAlmostEqual(offset_mv(flips[MINIMUM], REFERENCE), 8.75, places=6)
         self.assertLessEqual(len(tile_.calls), 6)
@@ -119,14 +122,14 @@ class Search(unittest.TestCase):
     def test_mutex_offset_costs_a_step(self):
         # time zero 0.6 mV under the flag's flip: the walk needs a third run
         tile_ = tile(max_flip=1.2092, min_flip=1.2021, max_zero=1.2086)
-        flips, _ = search(tile_, VDD, REFERENCE)
+        flips, _ = search(tile_, VDD, REFERENCE, step=HALF_MV)
         self.assertAlmostEqual(offset_mv(flips[MAXIMUM], REFERENCE), 9.25, places=6)
         self.assertAlmostEqual(offset_mv(flips[MINIMUM], REFERENCE), 2.25, places=6)
         self.assertEqual(len(tile_.calls), 6)
 
     def test_runs_shared_between_flags(self):
         tile_ = tile(max_flip=1.2007, min_flip=1.2008)
-        flips, _ = search(tile_, VDD, REFERENCE)
+        flips, _ = search(tile_, VDD, REFERENCE, step=HALF_MV)
         self.assertAlmostEqual(offset_mv(flips[MAXIMUM], REFERENCE), 0.75, places=6)
         self.assertAlmostEqual(offset_mv(flips[MINIMUM], REFERENCE), 0.75, places=6)
         self.assertEqual(tile_.calls, [1.2, 1.202, 1.2005, 1.201])
@@ -135,36 +138,38 @@ class Search(unittest.TestCase):
         # estimate at 24.9 mV, flag changes at 25.6 mV
         tile_ = tile(max_flip=1.2256, min_flip=1.1953, max_zero=1.2249)
         with self.assertRaisesRegex(FlipError, "25 mV"):
-            search(tile_, VDD, REFERENCE)
+            search(tile_, VDD, REFERENCE, step=HALF_MV)
         with self.assertRaises(FlipError):
-            search(tile(max_flip=1.2012, min_flip=1.170), VDD, REFERENCE)
+            search(tile(max_flip=1.2012, min_flip=1.170), VDD, REFERENCE, step=HALF_MV)
 
     def test_stuck_flag_raises(self):
         for level in (0.0, VDD):
             with self.assertRaises(FlipError):
-                search(tile(1.2012, 1.1953, flag_max=lambda v, level=level: level), VDD, REFERENCE)
+                search(tile(1.2012, 1.1953, flag_max=lambda v, level=level: level),
+                       VDD, REFERENCE, step=HALF_MV)
             with self.assertRaises(FlipError):
-                search(tile(1.2012, 1.1953, flag_min=lambda v, level=level: level), VDD, REFERENCE)
+                search(tile(1.2012, 1.1953, flag_min=lambda v, level=level: level),
+                       VDD, REFERENCE, step=HALF_MV)
 
     def test_inverted_polarity_raises(self):
         inverted = tile(1.2012, 1.1953, flag_max=lambda v: VDD if v < 1.2012 else 0.0)
         with self.assertRaisesRegex(FlipError, "flag_max"):
-            search(inverted, VDD, REFERENCE)
+            search(inverted, VDD, REFERENCE, step=HALF_MV)
         inverted = tile(1.2012, 1.1953, flag_min=lambda v: VDD if v > 1.1953 else 0.0)
         with self.assertRaises(FlipError):
-            search(inverted, VDD, REFERENCE)
+            search(inverted, VDD, REFERENCE, step=HALF_MV)
 
     def test_flag_that_never_flips_raises(self):
         # mutex 3 mV away from the time zero: the walk runs out of transients
         tile_ = tile(max_flip=1.2040, min_flip=1.1953, max_zero=1.2010)
         with self.assertRaisesRegex(FlipError, "6 transients"):
-            search(tile_, VDD, REFERENCE)
+            search(tile_, VDD, REFERENCE, step=HALF_MV)
         self.assertEqual(len(tile_.calls), 6)
 
     def test_unresolved_flag_raises(self):
         tile_ = tile(1.2012, 1.1953, flag_min=lambda v: 0.6 if v < 1.197 else 0.0)
         with self.assertRaisesRegex(FlipError, "unresolved"):
-            search(tile_, VDD, REFERENCE)
+            search(tile_, VDD, REFERENCE, step=HALF_MV)
 
     def test_flag_levels(self):
         self.assertTrue(flag_state(0.9 * VDD, VDD))
@@ -172,6 +177,56 @@ class Search(unittest.TestCase):
         for level in (0.13, 0.6, 1.07, float("nan"), None):
             with self.assertRaises(FlipError):
                 flag_state(level, VDD)
+
+
+class SearchMillivolt(unittest.TestCase):
+    """The search on its own 1 mV grid."""
+
+    def test_known_flips(self):
+        tile_ = tile(max_flip=1.2012, min_flip=1.1953, max_zero=1.2010, min_zero=1.1955)
+        flips, _ = search(tile_, VDD, REFERENCE)
+        self.assertAlmostEqual(offset_mv(flips[MAXIMUM], REFERENCE), 1.5, places=6)
+        self.assertAlmostEqual(offset_mv(flips[MINIMUM], REFERENCE), -4.5, places=6)
+        self.assertLessEqual(len(tile_.calls), 6)
+
+    def test_known_flips_other_signs(self):
+        tile_ = tile(max_flip=1.1921, min_flip=1.2088)
+        flips, _ = search(tile_, VDD, REFERENCE)
+        self.assertAlmostEqual(offset_mv(flips[MAXIMUM], REFERENCE), -7.5, places=6)
+        self.assertAlmostEqual(offset_mv(flips[MINIMUM], REFERENCE), 8.5, places=6)
+        self.assertLessEqual(len(tile_.calls), 6)
+
+    def test_mutex_offset_within_a_step(self):
+        # both mutexes decide 0.9 and 0.6 mV away from their time zeros: the
+        # 0.5 mV grid runs out of transients, the 1 mV grid brackets both
+        tile_ = tile(max_flip=1.1857, min_flip=1.1832, max_zero=1.1848, min_zero=1.1838)
+        with self.assertRaisesRegex(FlipError, "6 transients"):
+            search(tile_, VDD, REFERENCE, step=HALF_MV)
+        tile_ = tile(max_flip=1.1857, min_flip=1.1832, max_zero=1.1848, min_zero=1.1838)
+        flips, _ = search(tile_, VDD, REFERENCE)
+        self.assertAlmostEqual(offset_mv(flips[MAXIMUM], REFERENCE), -14.5, places=6)
+        self.assertAlmostEqual(offset_mv(flips[MINIMUM], REFERENCE), -16.5, places=6)
+        self.assertLessEqual(len(tile_.calls), 6)
+
+    def test_flip_outside_window_raises(self):
+        with self.assertRaisesRegex(FlipError, "25 mV"):
+            search(tile(max_flip=1.2262, min_flip=1.1953, max_zero=1.2249), VDD, REFERENCE)
+        with self.assertRaises(FlipError):
+            search(tile(max_flip=1.2012, min_flip=1.170), VDD, REFERENCE)
+
+    def test_stuck_flag_and_inverted_polarity_raise(self):
+        with self.assertRaises(FlipError):
+            search(tile(1.2012, 1.1953, flag_max=lambda v: 0.0), VDD, REFERENCE)
+        with self.assertRaises(FlipError):
+            search(tile(1.2012, 1.1953, flag_min=lambda v: VDD if v > 1.1953 else 0.0),
+                   VDD, REFERENCE)
+
+    def test_flag_that_never_flips_raises(self):
+        # mutex 3 mV away from the time zero: three steps, more than the runs left
+        tile_ = tile(max_flip=1.2040, min_flip=1.1953, max_zero=1.2010)
+        with self.assertRaisesRegex(FlipError, "6 transients"):
+            search(tile_, VDD, REFERENCE)
+        self.assertEqual(len(tile_.calls), 6)
 
 
 class Measurements(unittest.TestCase):
