@@ -915,8 +915,21 @@ at the slow process over both supplies and temperature extremes, where
 25.29 ns, the longest at 1.08 V, -20 C. The 30 ns ``valid_time`` row still
 holds at all of them with at least 2.8 ns to spare (27.2 ns at ss, 1.08 V,
 85 C), against the plan's 5 ns margin. A shorter discharge shortens the
-lead of note 7.8 in proportion, and the lead at 1.2 V (4.91 ps per mV) is
-already under its budget, so the row is listed in ``signoff/pending``.
+lead of note 7.8 in proportion. The attempts are listed below (``signoff
+sim signoff/monarc.toml`` with the ``discharge`` bench at the slow process,
+and the ``lead`` and ``energy`` benches at typical, every front end and the
+centre cell extracted; attempts 2 and 3 in scratch copies of the project,
+redrawn by ``make layout``).
+
+1. The design as it stands, node capacitor 7 um by 7 um: 25.29 ns,
+   4.91 ps per mV, 3.62 pJ.
+2. Node capacitor 6.5 um by 6.5 um: 23.31 ns, 4.73 ps per mV, 3.57 pJ.
+3. Node capacitor 6 um by 6 um: 21.40 ns (met), 4.29 ps per mV, 3.53 pJ.
+
+The budget is met only with a lead that falls further below its 5 ps per mV
+and further from the 3 mV decision that the ``resolution_high`` row needs,
+for less than 0.1 pJ of energy, so the design keeps the 7 um capacitor and
+the row is listed in ``signoff/pending``.
 
 The other short benches gave the figures below. Margins are in ps, OR then
 AND, against at least 0.
