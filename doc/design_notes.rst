@@ -1045,21 +1045,33 @@ ways to cut the run time were tried on the extracted tile:
    iterations, ``vntol=1e-5`` 2,261, and both with ``chgtol=1e-15`` 3,476,
    against 2,260, so none was kept. A looser ``reltol`` had not helped
    either (above).
-3. The order of the benches in ``signoff/monarc.toml``: ``signoff run``
-   starts the runs in that order, and in the run of commit 83c92d6 the
-   three ``testmode`` runs started 2,680 s in, behind the offset samples,
-   and ended 386 s after every other run, with five cores idle. The
-   longest single runs (``testmode``, ``function``, ``energy``,
-   ``resolution``, ``skew``) are now listed first and the benches of many
-   short runs (``offset``, ``speed``, ``step``) last. The plan had the
-   offset samples start first; they now fill the cores around the long
-   runs instead. The sign-off of
-``signoff/monarc.toml`` took about 4450 s of the 5007 s of ``make test`` on a
+3. The order of the runs. In the run of commit 83c92d6 the three
+   ``testmode`` runs started 2,680 s in, behind the offset samples, and
+   ended 386 s after every other run, with five cores idle. With the
+   longest benches listed first in ``signoff/monarc.toml`` the clean-clone
+   run of commit 24c9c81 still started the ``function``, ``resolution``,
+   ``step`` and ``offset`` runs first, and the ``testmode`` runs started
+   2,435 s in and ended 393 s after every other run: ``signoff run``
+   follows the order of the rows, those of the locked limits file first,
+   not that of the benches. The bench order is kept, as it does no harm,
+   and the tail remains.
+
+The sign-off of ``signoff/monarc.toml`` took about 4450 s of the 5007 s of ``make test`` on a
 clean clone of commit 83c92d6 on eight cores (3979 s for the rows, 465 s
 for the planted fault), against the 30 minute aim, with two other
 simulations sharing the machine for its last 40 minutes. The three
 ``testmode`` runs, the longest single runs, left most of the cores idle
-near the end. No run on two cores has been made.
+near the end. On a clean clone of commit 24c9c81, with nothing else on the
+machine, ``make test`` took 4247 s, 3445 s of it for the rows of
+``signoff/monarc.toml`` and 345 s for its planted fault. Its runs add up to
+about 25,300 CPU-seconds: ``offset`` 14,031, ``testmode`` 2,855, ``speed``
+1,898, ``function`` 1,824, ``step`` 1,686, ``skew`` 901, ``setup`` 594,
+``resolution`` 419, ``border`` 317, ``energy`` 304, ``tie`` 262, ``lead``
+187 and ``discharge`` 22 (the sum of each run's wall time, one core a run).
+The rows of the specification's limits take about 23,000 of them, 48
+minutes on eight cores, so the 30 minute aim cannot be met on the extracted tile without
+taking one of them out of ``signoff run``. No run on two cores has been
+made; it would take at least 3.5 hours.
 
 ``signoff sim --schematic`` on ``signoff/monarc.toml`` defines the front end
 twice once the centre cell is listed, because the centre's schematic brings

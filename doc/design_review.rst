@@ -205,13 +205,16 @@ with the runs that now cover them.
      - The sign-off and the main job overrun their run times.
      - moderate
      - Six transients a sample, each evaluation from the precharge
-       operating point, the offset samples started first.
+       operating point where settling is not under test. ``signoff run``
+       starts its runs in the order of the rows, so the offset samples
+       start before the test-mode runs.
      - Timed ``make test`` and ``make demo``, recorded in the README:
-       5007 s on 8 cores with the centre cell and front ends extracted,
-       over its aim, and 90 s on one core for ``make demo``, within its
-       aim. Every evaluation now starts from the precharge operating point
-       where settling is not under test (design notes 10). No two-core run
-       has been made of this version.
+       4247 s on 8 cores with the centre cell and front ends extracted, on
+       a clean clone of commit 24c9c81, over its aim, and 90 s on one core
+       for ``make demo``, within its aim. The rows of the specification's
+       limits alone add up to about 23,000 CPU-seconds on the extracted
+       tile, 48 minutes on 8 cores; the attempts to cut them are in design
+       notes 10. No two-core run has been made of this version.
    * - R15
      - No bench drives all nine pixels equal.
      - moderate

@@ -62,7 +62,7 @@ the flags of a flat neighbourhood had depended on the corner.
 ## 3 Results
 
 The figures below come from the `signoff run signoff/monarc.toml` of
-`make test` on a clean clone of commit 83c92d6, with the kit's models. In
+`make test` on a clean clone of commit 24c9c81, with the kit's models. In
 that run every front end and the whole centre cell (front end, detectors
 and mutexes) are their extracted layouts, capacitance only, and the control
 block and the tile's wiring between cells are schematics with estimated
@@ -72,15 +72,14 @@ which is stricter: 2.78 pJ with the front ends as schematics (a scratch run
 of the `energy` bench at typical) against 3.62 pJ extracted. The resolution
 rows, named on both views, also run on the schematic in
 `signoff/schematic.toml`. A row that is not met is listed in
-`signoff/pending` with its figure. Five rows were run again after that
-commit, each in a `signoff sim` run of one bench on the same view, and
-their figures in the tables name that run: the offset rows with the flag
-search on a 1 mV grid (design notes 7.15), `pixel_settling` with the pixel
-setup time restated as 1.1 us (7.16), the test-mode rows with a 0.2 ns step
-cap (7.17) and the new `discharge_budget` row (section 9). The offset rows
-give no figure at slow, because 8 of its 40 samples flip beyond 25 mV or
-bracket no flip within six transients; the slow sigmas in the table are
-those of the other samples, read from the bench logs.
+`signoff/pending` with its figure. That commit runs the offset rows with
+the flag search on a 1 mV grid (design notes 7.15), `pixel_settling` with
+the pixel setup time restated as 1.1 us (7.16), the test mode with a
+0.2 ns step cap (7.17) and the new `discharge_budget` row (section 9). The
+offset rows give no figure at slow, because 8 of its 40 samples flip beyond
+25 mV or bracket no flip within six transients; the slow sigmas in the
+table are those of the other samples, read from the bench logs of the same
+run.
 
 The figures of the specification's rows are given in the following table.
 
@@ -92,12 +91,12 @@ The figures of the specification's rows are given in the following table.
 | Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 12, also on the schematic | extracted, schematic | tt | `resolution` | met |
 | Wrong flags, 10 mV step at 1.2 V (`step_high`) | 0 | 0 | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
 | Wrong flags, 5 mV step at 0.7 V (`step_low`) | 0 | 0 | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
-| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 8.91 mV tt (40 of 40 samples), 10.05 mV slow (32 of 40); `signoff sim ... offset` | extracted | tt, slow | `offset` | open |
-| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 8.05 mV tt (40 of 40 samples, mean -10.2 mV), 9.33 mV slow (32 of 40, mean -12.6 mV); `signoff sim ... offset` | extracted | tt, slow | `offset` | open |
+| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 8.91 mV tt (40 of 40 samples), 10.05 mV slow (32 of 40) | extracted | tt, slow | `offset` | open |
+| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 8.05 mV tt (40 of 40 samples, mean -10.2 mV), 9.33 mV slow (32 of 40, mean -12.6 mV) | extracted | tt, slow | `offset` | open |
 | Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 27.2 ns (ss, 1.08 V, 85 C) | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
 | Energy per evaluation (`energy`) | 3 pJ | 3.62 pJ (all pixels at 1.2 V) | extracted | tt | `energy` | open |
-| Test-mode steps passed (`test_steps`) | 18 | 18; 18 at tt with the 0.2 ns step cap (`signoff sim ... testmode --corner tt`) | extracted | tt, slow, fast | `testmode` | met |
-| Pass pin after start (`test_time`) | 2000 ns | 1258 ns; 1258.1 ns at tt with the 0.2 ns step cap | extracted | tt, slow, fast | `testmode` | met |
+| Test-mode steps passed (`test_steps`) | 18 | 18 | extracted | tt, slow, fast | `testmode` | met |
+| Pass pin after start (`test_time`) | 2000 ns | 1258.1 ns | extracted | tt, slow, fast | `testmode` | met |
 | Model rows, agreement, logic bench and reset, flow | | not built | | | | open |
 
 The project's own rows are given in the following table.
@@ -113,8 +112,8 @@ The project's own rows are given in the following table.
 | AND replica bias less spread | 2 ps tt, 0 elsewhere | -6.7 ps tt, +0.28 ps slow, -9.3 ps fast | extracted | tt, slow, fast | `skew` | open |
 | Arbiter input edge mismatch | 2 ps | 2.73 (OR) and 0.73 ps (AND) | extracted | tt | `skew` | OR open |
 | Wrong flags with a 0.5 V centre step one setup time before release (`pixel_setup`) | 0 | 0 | extracted | tt, slow, fast | `setup` | met |
-| Pixel line error at release after one setup time, 1.1 us (`pixel_settling`) | 0.1 mV | 0.05 mV slow (`signoff sim ... setup --corner slow`); after 1 us: 0.062 mV tt, 0.116 mV slow, 0.025 mV fast | extracted | tt, slow, fast | `setup` | met at slow |
-| Discharge at 0.7 V, evaluate to arrival (`discharge_budget`) | 23 ns | 25.29 ns (ss, 1.08 V, -20 C), 24.46 to 25.29 ns at the four points (`signoff sim ... discharge --corner slow`) | extracted | slow x 1.08/1.32 V x -20/85 C | `discharge` | open |
+| Pixel line error at release after one setup time, 1.1 us (`pixel_settling`) | 0.1 mV | 0.05 mV slow (0.116 mV after 1 us in the run of commit 83c92d6) | extracted | tt, slow, fast | `setup` | met |
+| Discharge at 0.7 V, evaluate to arrival (`discharge_budget`) | 23 ns | 25.29 ns (ss, 1.08 V, -20 C), 24.46 to 25.29 ns at the four points | extracted | slow x 1.08/1.32 V x -20/85 C | `discharge` | open |
 | Wrong flags, 5 mV at 0.7 V with a border line made up to nine front ends (`border_line`) | 0 | 0 | extracted | tt, slow, fast | `border` | met |
 | Unresolved flags with all nine pixels equal (`tie_resolved`) | 0 | 0 | extracted | tt, slow, fast | `tie` | met |
 | Latest flag settling with all nine pixels equal (`tie_time`) | 30 ns | 0 ns (no flag leaves its low level) | extracted | tt, slow, fast | `tie` | met |
@@ -195,13 +194,15 @@ review. The generated decks (`benches/demo.sp`, `benches/function.sp`,
 `benches/step.sp`) are rebuilt by `make decks` from
 `benches/make_decks.py`.
 
-`make test` took 5007 s on this machine's eight cores in the run of
-section 3, about 4450 s of it in `signoff/monarc.toml` (3979 s for the
-rows, 465 s for the planted fault), against a 30 minute aim. Two other
-simulations shared the machine for the last 40 minutes of that run. The `offset` bench, 80 samples of up to seven ngspice runs,
-takes about half of the CPU time (design notes section 10). No two-core run
-has been made of this version. `make demo` took 90 s on one core, with
-other runs sharing the machine.
+`make test` took 4247 s on this machine's eight cores in the run of
+section 3, with nothing else running, 3790 s of it in `signoff/monarc.toml`
+(3445 s for the rows, 345 s for the planted fault), against a 30 minute
+aim. The runs of the rows add up to about 25,300 CPU-seconds, 23,000 of
+them for the rows of the specification's limits, which alone need 48
+minutes on eight cores; the `offset` bench, 80 samples of up to seven
+ngspice runs, takes 14,000 (design notes section 10). No two-core run has
+been made of this version; it would take at least 3.5 hours. `make demo`
+took 90 s on one core, with other runs sharing the machine.
 
 ## 6 Files
 
