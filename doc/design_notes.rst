@@ -571,7 +571,13 @@ the same samples of attempt 1 are given beside them.
    same samples, but with five more samples that bracket no flip.
 
 Neither change moves the sigma much, and both add gate charge against the
-energy row, so the offset is not set by these two devices alone.
+energy row, so the offset is not set by these two devices alone. The
+branch alone accounted for about 5 to 6 mV at typical on the schematic
+(note 7.7), and the maximum of eight neighbours adds about 0.6 of that
+again. The rest comes from the detectors and arbiters, whose drawn devices
+are at minimum length. The negative mean of the minimum flip point is the
+AND tree's lag with eight inputs together against a replica bias of
+10.3 ps.
 
 With the flag search on its 1 mV grid (note 7.15) the design of attempt 1
 gave the figures below (``signoff sim signoff/monarc.toml offset``, 80
@@ -594,13 +600,7 @@ are larger than those of attempt 1.
      - 32 of 40 (7 flip beyond 25 mV, 1 bracketed to 5 mV only)
      - 10.05 mV, 0.0 mV
      - 9.33 mV, -12.6 mV
- The
-branch alone accounted for about 5 to 6 mV at typical on the schematic
-(note 7.7), and the maximum of eight neighbours adds about 0.6 of that
-again. The rest
-comes from the detectors and arbiters, whose drawn devices are at minimum
-length. The negative mean of the minimum flip point is the AND tree's lag
-with eight inputs together against a replica bias of 10.3 ps.
+
 
 7.12 Every branch on the extracted front end
 --------------------------------------------
@@ -705,7 +705,7 @@ The OR margin, met at typical in the shorter window, is now missed there by
 0.5 ps.
 
 7.15 Flag search grid of the offset bench
-----------------------------------------
+-----------------------------------------
 
 In the run of note 7.11 (attempt 1 on the drawn design), 24 of the 80
 samples gave no figure because a flag was not bracketed within six
