@@ -581,7 +581,8 @@ AND tree's lag with eight inputs together against a replica bias of
 
 With the flag search on its 1 mV grid (note 7.15) the design of attempt 1
 gave the figures below (``signoff sim signoff/monarc.toml offset``, 80
-samples, every front end and the centre cell extracted). The samples that
+samples, every front end and the centre cell extracted; the sign-off on a
+clean clone of commit 24c9c81 gave the same). The samples that
 the 0.5 mV grid lost were among the widest, so the sigmas over all samples
 are larger than those of attempt 1.
 
@@ -600,7 +601,6 @@ are larger than those of attempt 1.
      - 32 of 40 (7 flip beyond 25 mV, 1 bracketed to 5 mV only)
      - 10.05 mV, 0.0 mV
      - 9.33 mV, -12.6 mV
-
 
 7.12 Every branch on the extracted front end
 --------------------------------------------
