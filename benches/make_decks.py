@@ -11,8 +11,9 @@ neither the supply ramp nor the microsecond of line settling that the
 array's pixel setup time gives. The first evaluation of the function deck
 starts from a supply ramp with ctrl low instead, followed by the plan's 1 us
 precharge; the pixel sources hold their levels from the start, so the lines
-have the ramp and that microsecond, one setup time (1.1 us), to settle. The flags are read 1 ns before ctrl falls. The expected
-flags come from the exact comparison. The setup bench covers the settling
+have the ramp and that microsecond, one setup time (1.1 us), to settle. The
+flags are read 1 ns before ctrl falls. The expected flags come from the
+exact comparison. The setup bench covers the settling
 of a pixel line after a change, and the speed, energy and test-mode benches
 evaluate the tile several times within one transient.
 """

@@ -1053,8 +1053,8 @@ ways to cut the run time were tried on the extracted tile:
    ``step`` and ``offset`` runs first, and the ``testmode`` runs started
    2,435 s in and ended 393 s after every other run: ``signoff run``
    follows the order of the rows, those of the locked limits file first,
-   not that of the benches. The bench order is kept, as it does no harm,
-   and the tail remains.
+   not that of the benches. The bench order was put back, and the tail
+   remains.
 
 The sign-off of ``signoff/monarc.toml`` took about 4450 s of the 5007 s of ``make test`` on a
 clean clone of commit 83c92d6 on eight cores (3979 s for the rows, 465 s
