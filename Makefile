@@ -12,7 +12,7 @@ JOBS    ?=
 export TMPDIR := /tmp
 export PDK    := ihp-sg13g2
 
-.PHONY: all decks demo unit sizing discharge arrival-load layout frontend-layout frontend-netlist layout-check \
+.PHONY: all decks wired demo unit sizing discharge arrival-load layout frontend-layout frontend-netlist layout-check \
         crossed signoff test clean
 
 all: decks
@@ -25,10 +25,17 @@ decks:
 	$(PYTHON) benches/make_decks.py
 
 # ----------------------------------------------------------------------------
+# Drawn leaves' schematics with estimated wire loads
+# ----------------------------------------------------------------------------
+
+wired:
+	$(PYTHON) benches/wire_loads.py frontend first_arrival last_arrival mutex
+
+# ----------------------------------------------------------------------------
 # Main job: the tile evaluating three patterns at typical
 # ----------------------------------------------------------------------------
 
-demo: decks
+demo: decks wired
 	signoff sim $(SCHEMATIC) demo --corner tt
 	@grep -h "^evaluation" build/signoff/schematic.sim.demo/spec/demo/tt/run.log
 
@@ -69,10 +76,12 @@ frontend-layout:
 	$(PYTHON) layout/centre.py frontend centre
 	$(MAKE) -s frontend-netlist
 
-# extracted front end with m=1 on its capacitors, for the line loads' m=8
+# extracted front end with m=1 on its capacitors, for the line loads' m=8,
+# and its cut-down copy for the loads of one race
 frontend-netlist:
 	signoff extract signoff/frontend.toml frontend
 	$(PYTHON) layout/multiplier.py build/extracted/frontend.spice build/pex/frontend.spice
+	$(PYTHON) benches/line_load.py build/pex/frontend.spice build/pex/line_load.spice
 
 layout-check: layout
 	@for config in $(DRAWN); do signoff run $$config $(if $(JOBS),-j $(JOBS)) || exit $$?; done
@@ -94,12 +103,23 @@ unit:
 signoff: decks layout
 	signoff run $(CONFIG) $(if $(JOBS),-j $(JOBS))
 
-# every configuration in signoff/, the short ones first
-test: unit decks layout
-	@status=0; \
+# Every configuration in signoff/ at once: the main one on JOBS cores and
+# the short ones one after another beside it on two. Each log is printed
+# whole once all have ended.
+test: unit decks wired layout
+	@rm -rf build/test; mkdir -p build/test; \
+	( signoff run $(CONFIG) $(if $(JOBS),-j $(JOBS)) > build/test/main.log 2>&1; \
+	    echo $$? > build/test/main.status ) & \
+	for config in $(SCHEMATIC) $(DRAWN); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config -j 2 > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; \
+	done; \
+	wait; status=0; \
 	for config in $(DRAWN) $(SCHEMATIC) $(CONFIG); do \
-	    echo "---- $$config ----"; \
-	    signoff run $$config $(if $(JOBS),-j $(JOBS)) || status=$$?; \
+	    name=$$(basename $$config .toml); [ $$config = $(CONFIG) ] && name=main; \
+	    echo "---- $$config ----"; cat build/test/$$name.log; \
+	    code=$$(cat build/test/$$name.status 2>/dev/null || echo 1); \
+	    [ "$$code" = 0 ] || status=$$code; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 

@@ -11,6 +11,8 @@
 * on the centre's, and with the centre 2 mV higher for the scale.
 
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/loads_race.spice
+.include $ROOT/build/pex/line_load.spice
 .include $ROOT/cells/tile.spice
 .include $ROOT/cells/centre.spice
 .csparam vdd_level = {vdd}

@@ -11,6 +11,7 @@
 * and then nine, as a border line does with its dummy front ends.
 
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/loads_array.spice
 .include $ROOT/cells/tile.spice
 .include $ROOT/cells/centre.spice
 .csparam vdd_level = {vdd}

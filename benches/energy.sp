@@ -12,6 +12,7 @@
 * draws on ctrl. Three pixel patterns, worst one reported.
 
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/loads_array.spice
 .include $ROOT/cells/tile.spice
 .include $ROOT/cells/centre.spice
 .csparam vdd_level = {vdd}

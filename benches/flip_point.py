@@ -6,17 +6,21 @@ import math
 import re
 from dataclasses import dataclass
 
-# The flag search steps on a 1 mV grid. The flip is then known to within
-# +/-0.5 mV (0.29 mV rms, which adds 0.2 % to a 5 mV sigma), and a flag whose
-# mutex decides up to one step away from the time zero still brackets in two
-# runs. On a 0.5 mV grid 24 of 80 samples of the extracted tile ran out of
-# transients (doc/design_notes.rst 7.15).
+# Races sit on a 1 mV grid. A flip bracketed by flags is then known to within
+# +/-0.5 mV (0.29 mV rms, which adds 0.2 % to a 5 mV sigma), and one race
+# brackets an arbiter that decides up to a step away from the time zero
+# (doc/design_notes.rst 7.15).
+#
+# LEAD is the low end of the arrival lead (4.5 to 5 ps per mV at typical, up
+# to 6.5 at slow). An estimate from it lies at or beyond the time zero, and
+# its race goes to the grid point past the estimate, so that it normally
+# encloses the flip with the 1.200 V race. The flip is then interpolated, and
+# the flag must read set in one race and clear in the other, which a stuck
+# flag cannot do.
 WINDOW = 0.025              # V either side of the neighbours
-STEP = 0.001                # V, centre step of the flag search
-PAIR_DISTANCE = 0.002       # V, least distance of the second estimate run
-RUNS = 6                    # transients a sample, estimate pair included
-LEAD = 4.5e-9               # s/V, places the second estimate run only
-CURVED_SPAN = 0.003         # V, runs spread this far fit a parabola
+STEP = 0.001                # V, race grid
+RUNS = 6                    # races a sample, the one at the reference included
+LEAD = 4.5e-9               # s/V, places the estimate races only
 RESOLVED_LOW = 0.1          # of VDD
 RESOLVED_HIGH = 0.9
 
@@ -37,10 +41,19 @@ class FlipError(Exception):
 
 @dataclass
 class Run:
-    """One transient: centre voltage, mutex input times and flag levels."""
+    """One race: centre voltage, mutex input times and flag levels."""
     centre: float
     times: dict
     levels: dict
+
+
+@dataclass
+class Flip:
+    """A flag's flip point and the two races it lies between."""
+    voltage: float
+    lower: float
+    upper: float
+    by_flags: bool
 
 
 def finite(value, name):
@@ -76,80 +89,35 @@ def differences(run):
 
 
 # ----------------------------------------------------------------------------
-# Estimate from the time differences
+# Zero of the time difference
 # ----------------------------------------------------------------------------
 
-def fit(points):
-    """Least-squares polynomial through (voltage, difference) points.
+def zero(kind, points):
+    """Centre voltage where the line through two (voltage, difference) points is zero.
 
-    A straight line, or a parabola once the runs span CURVED_SPAN, since
-    the lead per mV grows as the centre falls. Returns the coefficients
-    from the constant term up, in the voltage offset from the first point.
-    """
-    origin = points[0][0]
-    voltages = sorted({v for v, _ in points})
-    order = 2 if len(voltages) >= 3 and voltages[-1] - voltages[0] >= CURVED_SPAN else 1
-    size = order + 1
-    matrix = [[0.0] * size for _ in range(size)]
-    vector = [0.0] * size
-    for v, d in points:
-        powers = [(v - origin) ** k for k in range(size)]
-        for row in range(size):
-            vector[row] += powers[row] * d
-            for column in range(size):
-                matrix[row][column] += powers[row] * powers[column]
-
-    # Gaussian elimination with partial pivoting
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
-        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
-        vector[column], vector[pivot] = vector[pivot], vector[column]
-        if matrix[column][column] == 0:
-            raise FlipError("the runs do not fix a line")
-        for row in range(column + 1, size):
-            factor = matrix[row][column] / matrix[column][column]
-            for k in range(column, size):
-                matrix[row][k] -= factor * matrix[column][k]
-            vector[row] -= factor * vector[column]
-    coefficients = [0.0] * size
-    for row in reversed(range(size)):
-        known = sum(matrix[row][k] * coefficients[k] for k in range(row + 1, size))
-        coefficients[row] = (vector[row] - known) / matrix[row][row]
-    return origin, coefficients
-
-
-def flip_point(kind, reference, points, window=WINDOW):
-    """Centre voltage at which the time difference is zero.
-
-    points holds (centre voltage, time difference) pairs at two or more
-    voltages. The fit must cross zero inside reference +/- window, with
-    the slope sign of the decision; anything else raises FlipError.
+    The line must rise with the centre for the maximum and fall for the
+    minimum; anything else raises FlipError.
     """
     if kind not in POLARITY:
         raise FlipError(f"unknown decision '{kind}'")
-    reference = finite(reference, "reference")
-    points = [(finite(v, "voltage"), finite(d, "difference")) for v, d in points]
-    if len({v for v, _ in points}) < 2:
-        raise FlipError(f"two runs at different centre voltages are needed, got {len(points)}")
-
-    # the chord between the outermost runs gives the sign and a first root
-    origin, coefficients = fit(points)
-    line_origin, (intercept, slope) = fit([min(points), max(points)])
+    if len(points) != 2:
+        raise FlipError(f"two races are needed, got {len(points)}")
+    (first_voltage, first_difference), (second_voltage, second_difference) = [
+        (finite(voltage, "voltage"), finite(margin, "difference")) for voltage, margin in points]
+    if first_voltage == second_voltage:
+        raise FlipError(f"two races at different centre voltages are needed, "
+                        f"got both at {first_voltage:.4f} V")
+    slope = (second_difference - first_difference) / (second_voltage - first_voltage)
     if slope == 0 or math.copysign(1, slope) != POLARITY[kind]:
         raise FlipError(f"{kind}: time difference moves the wrong way "
                         f"({slope * 1e9:.3g} ps/mV)")
-    flip = line_origin - intercept / slope
+    return first_voltage - first_difference / slope
 
-    if len(coefficients) == 3:
-        constant, linear, square = coefficients
-        discriminant = linear * linear - 4 * square * constant
-        if square != 0 and discriminant >= 0:
-            roots = [origin + (-linear + sign * math.sqrt(discriminant)) / (2 * square)
-                     for sign in (1, -1)]
-            root = min(roots, key=lambda v: abs(v - flip))
-            if math.copysign(1, linear + 2 * square * (root - origin)) == POLARITY[kind]:
-                flip = root
 
+def flip_point(kind, reference, points, window=WINDOW):
+    """Zero of the time difference, which must lie within reference +/- window."""
+    reference = finite(reference, "reference")
+    flip = zero(kind, points)
     if abs(flip - reference) > window:
         raise FlipError(f"{kind}: no crossing within {window * 1e3:g} mV "
                         f"(estimated at {(flip - reference) * 1e3:+.1f} mV)")
@@ -187,153 +155,159 @@ def above_flip(kind, level, vdd):
 
 
 # ----------------------------------------------------------------------------
-# Flag search
+# Races of one sample
 # ----------------------------------------------------------------------------
 
-class Search:
-    """Centre steps on a grid of STEP around the reference.
+class Sample:
+    """Races on a grid of STEP around the reference, kept by grid index.
 
-    Runs are kept by grid index, so a run serves both flags. Each flag's
-    bracket is the highest index read below its flip and the lowest read
-    above it, and the flag is done when the two are one step apart.
+    Every race serves both flags, and each flag is decided afresh from all
+    of them after every race.
     """
 
-    def __init__(self, vdd, reference, step=STEP, window=WINDOW, runs=RUNS):
+    def __init__(self, vdd, reference, step=STEP, window=WINDOW):
         self.vdd = finite(vdd, "vdd")
         self.reference = finite(reference, "reference")
         self.step = step
-        self.limit = int(round(window / step))
         self.window = window
-        self.runs = runs
-        self.readings = {}
-        self.estimates = {}
+        self.limit = int(round(window / step))
+        self.races = {}
 
     def voltage(self, index):
         return round(self.reference + index * self.step, 7)
 
     def record(self, index, run):
-        if index in self.readings:
-            raise FlipError(f"{self.voltage(index):.4f} V was run twice")
+        centre = self.voltage(index)
+        if index in self.races:
+            raise FlipError(f"{centre:.4f} V was run twice")
         for flag in FLAGS.values():
             if flag not in run.levels:
-                raise FlipError(f"run at {self.voltage(index):.4f} V has no level for {flag}")
+                raise FlipError(f"run at {centre:.4f} V has no level for {flag}")
             try:
                 flag_state(run.levels[flag], self.vdd)
             except FlipError as error:
-                raise FlipError(f"{flag} at {self.voltage(index):.4f} V: {error}") from None
-        self.readings[index] = run
+                raise FlipError(f"{flag} at {centre:.4f} V: {error}") from None
+        differences(run)
+        self.races[index] = run
 
-    def second(self):
-        """Grid index of the second estimate run, at the farther flip.
+    def margin(self, kind, index):
+        return differences(self.races[index])[kind]
 
-        The first run's time differences and a nominal lead place it, so
-        that the fit of the two runs interpolates near that flip.
-        """
-        run = self.readings[0]
-        margins = differences(run)
-        guesses = [-margins[kind] / (POLARITY[kind] * LEAD) for kind in KINDS]
-        farther = max(guesses, key=abs)
-        index = math.floor(farther / self.step + 0.5)
-        least = max(1, math.ceil(PAIR_DISTANCE / self.step - 1e-9))
-        if abs(index) < least:
-            index = least if farther >= 0 else -least
-        return max(-self.limit, min(self.limit, index))
+    def agrees(self, kind, index):
+        """Whether the flag reads as the sign of its time difference predicts."""
+        flagged = flag_state(self.races[index].levels[FLAGS[kind]], self.vdd)
+        return flagged == (self.margin(kind, index) > 0)
 
-    def estimate(self):
-        """Grid positions of both flips from every run's time differences."""
-        for kind in KINDS:
-            points = [(self.voltage(index), differences(run)[kind])
-                      for index, run in sorted(self.readings.items())]
-            flip = flip_point(kind, self.reference, points, self.window)
-            self.estimates[kind] = (flip - self.reference) / self.step
-
-    def bracket(self, kind):
+    def sides(self, kind):
+        """Grid indices read below and above the flip by the flag."""
         below, above = [], []
-        for index, run in self.readings.items():
+        for index, run in sorted(self.races.items()):
             side = above if above_flip(kind, run.levels[FLAGS[kind]], self.vdd) else below
             side.append(index)
+        if below and above and max(below) > min(above):
+            raise FlipError(f"{kind}: {FLAGS[kind]} reads the centre above its flip at "
+                            f"{self.voltage(min(above)):.4f} V and below it at "
+                            f"{self.voltage(max(below)):.4f} V")
+        return below, above
+
+    def check_times(self, kind):
+        indices = sorted(self.races)
+        for lower, upper in zip(indices, indices[1:]):
+            rise = self.margin(kind, upper) - self.margin(kind, lower)
+            if rise == 0 or math.copysign(1, rise) != POLARITY[kind]:
+                raise FlipError(f"{kind}: time difference moves the wrong way between "
+                                f"{self.voltage(lower):.4f} and {self.voltage(upper):.4f} V")
+
+    def estimate(self, kind, indices):
+        """Time zero in grid steps from the reference, from one race or two."""
+        if len(indices) == 1:
+            index = indices[0]
+            volts = self.voltage(index) - self.margin(kind, index) / (POLARITY[kind] * LEAD)
+        else:
+            volts = zero(kind, [(self.voltage(index), self.margin(kind, index))
+                                for index in indices])
+        return (volts - self.reference) / self.step
+
+    def decide(self, kind):
+        """The flag's Flip once its races decide it, else the grid index of its next race."""
+        self.check_times(kind)
+        below, above = self.sides(kind)
         low = max(below) if below else None
         high = min(above) if above else None
-        if low is not None and high is not None and low > high:
-            raise FlipError(f"{kind}: {FLAGS[kind]} reads the centre above its flip at "
-                            f"{self.voltage(high):.4f} V and below it at {self.voltage(low):.4f} V")
-        return low, high
+        wrong = [index for index in self.races if not self.agrees(kind, index)]
 
-    def candidate(self, kind):
-        """Next grid index for a flag, None once it is bracketed."""
-        low, high = self.bracket(kind)
-        if low is not None and high is not None and high - low == 1:
-            return None
-        index = math.floor(self.estimates[kind] + 0.5)
-        if low is not None:
-            index = max(index, low + 1)
-        if high is not None:
-            index = min(index, high - 1)
+        # arbiter's own offset: bracket by flags
+        if wrong:
+            if low is not None and high is not None and high - low == 1:
+                lower, upper = self.voltage(low), self.voltage(high)
+                flip = Flip((lower + upper) / 2, lower, upper, by_flags=True)
+                if abs(flip.voltage - self.reference) > self.window:
+                    raise FlipError(f"{kind}: no flip within {self.window * 1e3:g} mV "
+                                    f"({self.describe(kind)})")
+                return flip
+            upward = [index for index in wrong if index in below]
+            if upward and len(upward) < len(wrong):
+                raise FlipError(f"{kind}: {FLAGS[kind]} disagrees with the time differences "
+                                f"on both sides of its flip ({self.describe(kind)})")
+            index = low + 1 if upward else high - 1
+
+        # flags and times agree on both sides: interpolate
+        elif low is not None and high is not None:
+            points = [(self.voltage(index), self.margin(kind, index)) for index in (low, high)]
+            flip = flip_point(kind, self.reference, points, self.window)
+            return Flip(flip, points[0][0], points[1][0], by_flags=False)
+
+        # every race on one side: race past the estimate, at most at the window's edge
+        elif low is not None:
+            estimate = min(self.estimate(kind, below[-2:]), self.limit - 1)
+            index = max(math.floor(estimate) + 1, low + 1)
+        else:
+            estimate = max(self.estimate(kind, above[:2]), 1 - self.limit)
+            index = min(math.ceil(estimate) - 1, high - 1)
+
         if abs(index) > self.limit:
             raise FlipError(f"{kind}: no flip within {self.window * 1e3:g} mV "
-                            f"({FLAGS[kind]} {self.describe(kind)})")
+                            f"({self.describe(kind)})")
         return index
 
-    def choose(self, wanted):
-        """A run inside both open brackets comes first, as it serves both flags.
-
-        Otherwise the flag whose candidate lies nearest a run so far goes
-        first, because its estimate is the better one.
-        """
-        def rank(index):
-            serves = 0
-            for kind in wanted:
-                low, high = self.bracket(kind)
-                if (low is None or index > low) and (high is None or index < high):
-                    serves += 1
-            nearest = min(abs(index - run) for run in self.readings)
-            return serves, -nearest, -order.index(index)
-        order = list(dict.fromkeys(wanted.values()))
-        return max(order, key=rank)
-
     def describe(self, kind):
-        low, high = self.bracket(kind)
+        below, above = self.sides(kind)
         parts = []
-        if low is not None:
-            parts.append(f"below the flip at {self.voltage(low):.4f} V")
-        if high is not None:
-            parts.append(f"above it at {self.voltage(high):.4f} V")
-        return ", ".join(parts) or "not read"
+        if below:
+            parts.append(f"below its flip up to {self.voltage(max(below)):.4f} V")
+        if above:
+            parts.append(f"above it from {self.voltage(min(above)):.4f} V")
+        text = f"{FLAGS[kind]} reads the centre " + " and ".join(parts)
+        wrong = [self.voltage(index) for index in sorted(self.races)
+                 if not self.agrees(kind, index)]
+        if wrong:
+            text += (", against the time differences at "
+                     + ", ".join(f"{voltage:.4f}" for voltage in wrong) + " V")
+        return text
 
-    def flip(self, kind):
-        low, high = self.bracket(kind)
-        return self.reference + (low + high) / 2 * self.step
 
-
-def search(simulate, vdd, reference, step=STEP, window=WINDOW, runs=RUNS):
+def measure(simulate, vdd, reference, step=STEP, window=WINDOW, runs=RUNS):
     """Flip points of both flags; simulate(centre voltage) returns a Run.
 
-    A pair of runs estimates both flips from the mutex input times, and
-    every later run refines the estimates. Each flag's centre steps on the
-    grid from its estimate until the flag changes, and the flip is the
-    midpoint of the two runs either side.
+    The race at the reference estimates both flips from its time
+    differences, and the next round races at both estimates. Later rounds
+    extend a flag whose races all lie on one side of its flip, or bracket
+    one whose flags disagree with the times.
     """
-    state = Search(vdd, reference, step, window, runs)
-    state.record(0, simulate(state.voltage(0)))
-    second = state.second()
-    state.record(second, simulate(state.voltage(second)))
+    sample = Sample(vdd, reference, step, window)
+    sample.record(0, simulate(sample.voltage(0)))
 
     while True:
-        state.estimate()
-        wanted = {}
-        for kind in KINDS:
-            index = state.candidate(kind)
-            if index is not None:
-                wanted[kind] = index
+        decided = {kind: sample.decide(kind) for kind in KINDS}
+        wanted = [result for result in decided.values() if not isinstance(result, Flip)]
         if not wanted:
-            break
-        if len(state.readings) >= runs:
-            open_flags = "; ".join(f"{FLAGS[kind]} {state.describe(kind)}" for kind in wanted)
-            raise FlipError(f"no flip bracketed within {runs} transients ({open_flags})")
-        index = state.choose(wanted)
-        state.record(index, simulate(state.voltage(index)))
-
-    return {kind: state.flip(kind) for kind in KINDS}, state
+            return decided
+        for index in dict.fromkeys(wanted):
+            if len(sample.races) >= runs:
+                open_flags = "; ".join(sample.describe(kind) for kind in KINDS
+                                       if not isinstance(decided[kind], Flip))
+                raise FlipError(f"not resolved within {runs} races ({open_flags})")
+            sample.record(index, simulate(sample.voltage(index)))
 
 
 # ----------------------------------------------------------------------------

@@ -15,6 +15,8 @@
 * result keeps only seven digits.
 
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/loads_race.spice
+.include $ROOT/build/pex/line_load.spice
 .include $ROOT/cells/tile.spice
 .include $ROOT/cells/centre.spice
 .csparam vdd_level = {vdd}

@@ -68,6 +68,8 @@ def includes(header, netlist):
         f".include {netlist}",
         f".include {STDCELLS}",
         f".include {ROOT}/benches/fixture.spice",
+        f".include {ROOT}/benches/loads_race.spice",
+        f".include {ROOT}/build/pex/line_load.spice",
         f".include {ROOT}/cells/tile.spice",
         f".include {ROOT}/cells/centre.spice",
     ]
@@ -97,9 +99,13 @@ def precharge_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def race_deck(header, netlist, vdd, centre):
-    """One release from the precharge operating point, flags read 1 ns before ctrl falls."""
-    lines = [f"* offset bench, centre at {centre:.4f} V"] + includes(header, netlist) + [
+def race_deck(header, netlist):
+    """The circuit of every race, with the centre at the reference.
+
+    The races themselves are commands of one ngspice session (race_commands),
+    so the kit's models and the netlist are read once a sample.
+    """
+    lines = ["* offset bench, races from the precharge operating point"] + includes(header, netlist) + [
         ".include precharge.nodeset",
         "",
         "v_supply  supply        0 {vdd}",
@@ -107,22 +113,30 @@ def race_deck(header, netlist, vdd, centre):
         "v_driver  driver_supply 0 {vdd}",
         f"v_ctrl    ctrl_source   0 pwl(0 0 {RELEASE:g}n 0 {RELEASE + EDGE:g}n {{vdd}})",
         "v_test    test_source   0 0",
-        f"v_pixel0  pixel_source0 0 {centre:.7f}",
     ]
-    lines += [f"v_pixel{k}  pixel_source{k} 0 {REFERENCE}" for k in range(1, 9)]
+    lines += [f"v_pixel{k}  pixel_source{k} 0 {REFERENCE}" for k in range(9)]
     lines += fixture_instance()
     lines += [
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({net})" for net in MUTEX_INPUTS.values()) + " v(flag_max) v(flag_min)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def race_commands(vdd, centre):
+    """One release with the centre at its level, flags read 1 ns before ctrl falls."""
+    lines = [
+        f"alter v_pixel0 dc={centre:.7f}",
         f"tran {PRINT_STEP:g}n {STOP:g}n 0 {MAX_STEP:g}n",
     ]
     for name, net in MUTEX_INPUTS.items():
         lines.append(f"meas tran {name} when v({net})={vdd / 2:g} rise=1 td={RELEASE:g}n")
     for flag in FLAGS:
         lines.append(f"meas tran {flag} find v({flag}) at={READ:g}n")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -175,6 +189,13 @@ def nodeset(state, vdd):
 # Runs
 # ----------------------------------------------------------------------------
 
+def fatal(label, log):
+    for line in log.splitlines():
+        text = line.strip().lower()
+        if text.startswith("error") or any(words in text for words in FATAL):
+            raise fp.FlipError(f"{label}: {line.strip()}")
+
+
 def ngspice(folder, label, text):
     path = folder / f"{label}.sp"
     path.write_text(text)
@@ -184,11 +205,56 @@ def ngspice(folder, label, text):
     (folder / f"{label}.log").write_text(log)
     if result.returncode != 0:
         raise fp.FlipError(f"{label}: ngspice exited with {result.returncode}")
-    for line in log.splitlines():
-        text = line.strip().lower()
-        if text.startswith("error") or any(words in text for words in FATAL):
-            raise fp.FlipError(f"{label}: {line.strip()}")
+    fatal(label, log)
     return log
+
+
+class Session:
+    """One ngspice process in pipe mode, fed one command group at a time.
+
+    Each group ends with an echo of a marker, and its output is read up to
+    that marker, so a group's measurements are never mixed with the next.
+    """
+
+    MARKER = "end_of_command_group"
+
+    def __init__(self, folder, deck, label):
+        path = folder / f"{label}.sp"
+        path.write_text(deck)
+        self.label = label
+        self.log = open(folder / f"{label}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        fatal(label, self.run([]))
+
+    def run(self, commands):
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo {self.MARKER}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise fp.FlipError(f"{self.label}: ngspice is no longer running") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.MARKER:
+                return "".join(lines)
+            lines.append(line)
+        self.log.flush()
+        raise fp.FlipError(f"{self.label}: ngspice ended before its commands did")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, ValueError):
+            pass
+        for line in self.process.stdout:
+            self.log.write(line)
+        code = self.process.wait()
+        self.log.close()
+        if code != 0:
+            raise fp.FlipError(f"{self.label}: ngspice exited with {code}")
 
 
 class Bench:
@@ -198,6 +264,7 @@ class Bench:
         self.netlist = netlist
         self.vdd = vdd
         self.count = 0
+        self.session = None
 
     def precharge(self):
         ngspice(self.folder, "precharge", precharge_deck(self.header, self.netlist))
@@ -209,9 +276,12 @@ class Bench:
         raw.unlink()
 
     def race(self, centre):
+        if self.session is None:
+            self.session = Session(self.folder, race_deck(self.header, self.netlist), "races")
         self.count += 1
         label = f"race{self.count}"
-        log = ngspice(self.folder, label, race_deck(self.header, self.netlist, self.vdd, centre))
+        log = self.session.run(race_commands(self.vdd, centre))
+        fatal(label, log)
         values = fp.read_measurements(log, list(MUTEX_INPUTS) + FLAGS)
         run = fp.Run(centre=centre,
                      times={name: values[name] for name in MUTEX_INPUTS},
@@ -223,6 +293,11 @@ class Bench:
               file=sys.stderr)
         return run
 
+    def close(self):
+        if self.session is not None:
+            session, self.session = self.session, None
+            session.close()
+
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -231,17 +306,23 @@ def main():
 
     try:
         bench.precharge()
-        flips, state = fp.search(bench.race, vdd, REFERENCE)
+        flips = fp.measure(bench.race, vdd, REFERENCE)
+        bench.close()
     finally:
+        if bench.session is not None:
+            bench.session.process.kill()
+            bench.session.process.wait()
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"offset: {bench.count} transients, {cpu.ru_utime + cpu.ru_stime:.1f} CPU-seconds",
+        print(f"offset: {bench.count} races, {cpu.ru_utime + cpu.ru_stime:.1f} CPU-seconds",
               file=sys.stderr)
 
     for kind in fp.KINDS:
-        print(f"{kind}: estimate {REFERENCE + state.estimates[kind] * fp.STEP:.5f} V, "
-              f"{fp.FLAGS[kind]} {state.describe(kind)}", file=sys.stderr)
-    print(f"max_mv = {fp.offset_mv(flips[fp.MAXIMUM], REFERENCE):.3f}")
-    print(f"min_mv = {fp.offset_mv(flips[fp.MINIMUM], REFERENCE):.3f}")
+        flip = flips[kind]
+        basis = "flags" if flip.by_flags else "time differences"
+        print(f"{kind}: flip {flip.voltage:.5f} V from the {basis} at "
+              f"{flip.lower:.4f} and {flip.upper:.4f} V", file=sys.stderr)
+    print(f"max_mv = {fp.offset_mv(flips[fp.MAXIMUM].voltage, REFERENCE):.3f}")
+    print(f"min_mv = {fp.offset_mv(flips[fp.MINIMUM].voltage, REFERENCE):.3f}")
     return 0
 
 

@@ -14,6 +14,7 @@
 * after a step shows what a short setup does.
 
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/loads_array.spice
 .include $ROOT/cells/tile.spice
 .include $ROOT/cells/centre.spice
 .csparam vdd_level = {vdd}

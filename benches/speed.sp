@@ -11,6 +11,7 @@
 * lines are settled, releases at 5 ns and again after a 10 ns precharge.
 
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/loads_array.spice
 .include $ROOT/cells/tile.spice
 .include $ROOT/cells/centre.spice
 .csparam vdd_level = {vdd}
@@ -68,6 +69,10 @@ set wrong = 0
 foreach centre 0.710 0.700
 alterparam centre_level=$centre
 reset
+
+* trtol 7 moved no release by more than 0.03 ns at typical (design notes
+* 10); reset reads the netlist's own options again
+option trtol=7
 save v(xfix.ctrl_tile) v(flag_max) v(flag_min) v(xfix.xtile.xcentre.beaten_max) v(xfix.xtile.xcentre.beaten_min)
 tran 0.5n 96n
 let half = 0.5 * vdd_level

@@ -4,6 +4,7 @@ MONARC test mode with the sequencer co-simulated
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/loads_none.spice
 .include $ROOT/cells/tile.spice
 .include $ROOT/cells/centre.spice
 
@@ -85,6 +86,10 @@ shell rm -f testmode.vvp
 shell iverilog -g2012 -o testmode.vvp $ROOT/benches/testmode_cosim.sv $ROOT/benches/testmode_checker.sv $ROOT/rtl/test_sequencer.sv
 
 save v(start) v(done) v(pass) v(driver_supply) v(flag_max) v(flag_min) v(count0) v(count1) v(count2) v(count3) v(count4)
+
+* The figures are step counts and a time set by the test clock, which the
+* looser tolerances below left unchanged at typical (design notes 10).
+option reltol=1e-3 trtol=7
 
 * d_cosim cannot take Icarus back in time. With ngspice's own step cap of
 * 0.5 ns the solver rejected steps that ended on a clock edge after Icarus

@@ -11,6 +11,8 @@
 * through 20 kohm, and releases at 5 ns.
 
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/loads_race.spice
+.include $ROOT/build/pex/line_load.spice
 .include $ROOT/cells/tile.spice
 .include $ROOT/cells/centre.spice
 .csparam vdd_level = {vdd}

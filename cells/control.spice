@@ -40,4 +40,12 @@ xmn_pre        precharge_n  hold         vss          vss  sg13_lv_nmos w=2u    
 xmp_eval       evaluate     go_n         vdd          vdd  sg13_lv_pmos w=4u    l=0.13u ; about 60 fF of load
 xmn_eval       evaluate     go_n         vss          vss  sg13_lv_nmos w=2u    l=0.13u ; about 60 fF of load
 
+* estimated wire loads
+c_test_n       test_n       vss          2f
+c_hold_mid     hold_mid     vss          2f
+c_hold         hold         vss          2f
+c_go_n         go_n         vss          2f
+c_go_1         go_1         vss          2f
+c_go_2         go_2         vss          2f
+
 .ends control

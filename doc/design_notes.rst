@@ -537,10 +537,11 @@ missed.
 7.11 Decision offset at 1.2 V
 -----------------------------
 
-The ``offset`` bench now steps the centre 0.5 mV at a time (1 mV since note
-7.15) from a time-based estimate until each flag changes, six transients a
-sample at most. The
-attempts on the redesigned front end are listed below.
+The ``offset`` bench stepped the centre 0.5 mV at a time (1 mV since note
+7.15) from a time-based estimate until each flag changed, six transients a
+sample at most; since note 7.18 it interpolates each flip between two of
+about three races. The attempts on the redesigned front end are listed
+below.
 
 1. The design as it stands, 80 samples of the ``signoff run`` of
    ``make test`` on a clean clone (front end as a schematic, detectors and
@@ -759,6 +760,77 @@ reversals and took 242 s, the new one none in 238 s. With the new deck the
 whole run passed all 18 steps at 1258.1 ns without a time reversal at both
 crossings (section 9) and at typical (``signoff sim signoff/monarc.toml
 testmode --corner tt``).
+
+7.18 Offset flips from three races
+----------------------------------
+
+The flag search of note 7.15 took 5 to 6 transients a sample and about
+14,000 CPU-seconds over the 80 samples of the sign-off, more than half of
+it. Cause: each flag was stepped 1 mV at a time from its estimate until it
+changed. Fix: the race at 1.200 V estimates both flips from the mutex input
+times at the nominal 4.5 ps per mV, one race goes to the next 1 mV grid
+point past each estimate (one race when both fall on the same point), and
+each flip is interpolated between the two races that enclose its time
+zero. Because 4.5 ps per mV is the low end of the lead, the estimate race
+lands past the flip, so each flag must read set in one of the two races and
+clear in the other, which a stuck flag cannot. A flag that disagrees with
+the sign of its own race's time difference has been decided by the mutex's
+own offset; the centre then steps 1 mV at a time toward the flip until the
+flag changes, and the flip is the midpoint. A sample fails on a flip beyond
+25 mV, an unresolved flag, a time difference that moves the wrong way or
+more than six races.
+
+On the same 8 samples at typical and at slow (``signoff sim
+signoff/monarc.toml offset --samples 8``, extracted front ends and centre
+cell) every sample took 3 races against 5 or 6, and 459 and 712 CPU-seconds
+against 1,366 and 1,390. Each flip agreed with the old flag bracket within
+its +/-0.5 mV or within 0.94 mV where the old races themselves show the
+mutex deciding up to 1.9 ps away from the time zero; read off the old
+races, the time zeros agree with the new flips within 0.12 mV at typical
+and 0.37 mV at slow. The sigmas of the 8 samples were 7.28 and 6.31 mV at
+typical against 6.99 and 6.32 mV, and 10.44 and 9.71 mV at slow against
+10.10 and 9.60 mV. At slow the lead is 6.3 to 7.1 ps per mV, so the
+interpolated races can lie up to 23 mV apart, and the lead's curvature
+costs up to about 0.3 mV. The races of a sample also run in one ngspice
+session (``Session`` in ``benches/offset.py``), so the kit's models and the
+netlist are read once for them: 52.9 and 54.9 CPU-seconds a sample against
+58.4 and 57.5 with a process a race (typical, samples 1 and 2, run side by
+side on the same machine).
+
+7.19 Estimated wire loads of the drawn cells
+--------------------------------------------
+
+The drawn cells' schematics lost their estimated wire loads when they were
+drawn, so the schematic view gave 2.54 pJ (``signoff sim
+signoff/schematic.toml energy --corner tt``) on a schematic that the
+specification does not describe. Putting the estimates back behind a
+parameter in ``cells/mutex.spice`` failed that cell's LVS: signoff refuses
+any ideal element in a drawn cell's schematic ("the schematic holds ideal
+elements, which can't be drawn"). Fix: ``benches/wire_loads.py`` writes
+each drawn leaf's schematic again into ``build/wired`` with 2 fF on every
+internal net, 5 fF on ``arrival`` and on both grants and 2 fF on the tree
+outputs, all behind ``wire_estimate``, and ``signoff/schematic.toml``
+simulates those. ``control``, which is not drawn, carries its 2 fF
+estimates in ``cells/control.spice``. With the estimates the schematic
+gives 2.84 pJ (all pixels at 1.2 V; 1.48 pJ precharge, 1.37 pJ
+evaluation) and no wrong flag in ``resolution``, where it had flagged the
+centre at 1.197 V the maximum twice (both on ``signoff sim
+signoff/schematic.toml`` at typical). The configuration sets
+``arrival_wire`` to zero, because the neighbours' make-up wires of
+``cells/tile.spice`` stand for the extracted centre's own arrival wire.
+
+7.20 The planted source-side switch
+-----------------------------------
+
+The planted fault that moves the evaluate switch below the pixel device
+raised the extracted energy row, which already fails without it, so the
+faults check could not tell it apart. Fix: the fault is planted in
+``signoff/schematic.toml`` and aimed at that view's energy row, which is
+met. With the fault the schematic takes 3.65 pJ (all pixels at 1.2 V;
+2.15 pJ precharge) against 2.84 pJ, because the floating pixel source and
+its stack are charged from the supply in every precharge and dumped at
+release (``signoff sim signoff/schematic.toml energy --corner tt`` on a
+patched copy).
 
 8 Layout
 ========

@@ -82,9 +82,11 @@ The first review found the following cases.
      - A bisection search passes a stuck flag as zero sigma and costs more
        CPU time than CI has.
      - serious
-     - Flip points from flag changes 1 mV apart, started from the mutex
-       input times; a run that is unbracketed within 25 mV, unresolved or out
-       of transients fails.
+     - Flip points interpolated from the mutex input times of about three
+       races, which must enclose each flip with opposite flags, and a 1 mV
+       flag bracket where the mutex's own offset decides; a sample with a
+       flip beyond 25 mV, an unresolved flag or more than six races fails
+       (design notes 7.18).
      - Unit tests in ``tests/unit/test_flip_point.py``; ``offset`` bench.
    * - R7
      - Channel charge and the threshold inverter's gate push the energy to
@@ -192,14 +194,17 @@ with the runs that now cover them.
      - A lower pixel current with a smaller node at the same discharge
        time, a buffer chain of fanout three.
      - ``energy`` row at its three patterns (design notes 7.5): met on
-       the schematic (2.78 pJ), missed on the extracted view, where the
-       drawn front end's wiring adds about 0.8 pJ (design notes 7.12).
+       the schematic with its estimated wire loads (2.84 pJ,
+       ``signoff/schematic.toml``, design notes 7.19), missed on the
+       extracted view, where the drawn front end's wiring adds about
+       0.8 pJ (design notes 7.12).
    * - R13
      - Time-based confirmations fail samples on the mutex's own offset.
      - serious
-     - The time estimate only starts the search; the centre steps 1 mV
-       at a time until each flag changes, six transients a sample at most
-       (0.5 mV left 24 of 80 samples unbracketed, design notes 7.15).
+     - The time estimate places the races; a flag that disagrees with its
+       own race's time difference is bracketed by stepping 1 mV at a time
+       until it changes, so the mutex offset enters the flip (design notes
+       7.15 and 7.18).
      - Unit tests in ``tests/unit/test_flip_point.py``; ``offset`` rows.
    * - R14
      - The sign-off and the main job overrun their run times.
@@ -208,13 +213,8 @@ with the runs that now cover them.
        operating point where settling is not under test. ``signoff run``
        starts its runs in the order of the rows, so the offset samples
        start before the test-mode runs.
-     - Timed ``make test`` and ``make demo``, recorded in the README:
-       4247 s on 8 cores with the centre cell and front ends extracted, on
-       a clean clone of commit 24c9c81, over its aim, and 90 s on one core
-       for ``make demo``, within its aim. The rows of the specification's
-       limits alone add up to about 23,000 CPU-seconds on the extracted
-       tile, 48 minutes on 8 cores; the attempts to cut them are in design
-       notes 10. No two-core run has been made of this version.
+     - Timed ``make test`` and ``make demo``, recorded in the README. The
+       CPU budget that replaced the 30 minute aim is R18's.
    * - R15
      - No bench drives all nine pixels equal.
      - moderate
@@ -222,3 +222,82 @@ with the runs that now cover them.
        of a flat neighbourhood are stated in the README.
      - ``tie`` bench at every corner (rows ``tie_resolved`` and
        ``tie_time``).
+
+5 Fourth review: the drawn tile
+===============================
+
+The tile was drawn and extracted, and its rows were run on the extracted
+view. The review of that run found the cases below. R16, R17 and R20 ask
+for a revised front end and datasheet figures that are not built yet, and
+stand in ``signoff/pending`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The 2 um by 0.13 um stop switch in series between the cascode and
+       the pixel device drops about 55 mV and ranks first in the branch's
+       mismatch at slow (59 ps of a 59 ps branch in a line fixture).
+     - serious
+     - The stop acts through the cascode's gate, driven by a small gate of
+       the branch's own from ``evaluate`` and its trip, so no
+       minimum-length device carries the discharge current.
+     - Open: the front end still stops through its series switch. The
+       revised front end, its split by device group as a recorded make
+       target and the ``offset`` rows at typical and slow are listed in
+       ``signoff/pending`` (``cascode_gate_stop``, ``mismatch_split``).
+   * - R17
+     - Without the stop switch the threshold stage, first buffer, cascode,
+       other buffers and capacitors still take the whole 2.5 mV branch
+       budget before the pixel device is counted, so the decision sigma
+       stays above 5 mV.
+     - serious
+     - Decision budget of 4.5 mV, branch at most 3.7 mV, detector and
+       arbiter paths at most 1 mV; the threshold pMOS and first buffer
+       shrink with the pixel term, and the pixel capacitor and setup time
+       are restated with the pixel gate area.
+     - Open with R16: the ``offset`` rows stay in ``signoff/pending`` with
+       their figures, and the split by block and device group is listed
+       as ``mismatch_split``.
+   * - R18
+     - The sign-off summed about 27,000 CPU-seconds of runs in
+       ``signoff/monarc.toml`` and would take about four hours on two
+       cores, past CI's two hours.
+     - serious
+     - A budget of 10,000 CPU-seconds for ``make test`` (4,000 more are
+       kept for the model's benches). One-race benches carry cut-down line
+       loads, the test-mode bench none, the offset bench finds each flip
+       from about three races, benches whose figures are counts or whole
+       nanoseconds run with looser solver tolerances where a run showed
+       the figures unmoved, and the configurations run side by side.
+     - ``.ci/run`` prints ``time make test``; the figure, each bench's
+       share and the attempts are in the README and design notes 10.
+   * - R19
+     - The drawn cells' schematics lost their estimated wire loads, so the
+       schematic rows ran on a view the specification does not describe,
+       and the planted source-side switch aimed at the extracted energy
+       row, which already fails without it.
+     - serious
+     - The kit's LVS refuses any ideal element in a drawn cell's
+       schematic, so ``benches/wire_loads.py`` writes each drawn leaf's
+       schematic with its estimates (2 fF on every internal net, 5 fF on
+       arrival and flag nets) into ``build/wired``, behind a parameter,
+       and ``signoff/schematic.toml`` simulates those. The fault is aimed
+       at that configuration's energy row.
+     - ``signoff/schematic.toml``: ``resolution_high``,
+       ``resolution_low`` and ``energy`` rows, and the faults check
+       catching ``source_side_switch``.
+   * - R20
+     - The pixel input's DC current is not stated, although nine gates on
+       a 20 kohm line hold it about 0.8 mV below its source at typical.
+     - moderate
+     - The datasheet states the DC input current of a front end at 0.7 and
+       1.2 V at every corner.
+     - Open: a DC run of one front end at each corner, quoted in the
+       datasheet, which stands in ``signoff/pending``.
