@@ -213,14 +213,11 @@ def margins(release):
     ]
 
 
-def write_deck(title, groups, path, step, loads, ramp_first=False, schematic=False, levels=False,
-               options=None):
+def write_deck(title, groups, path, step, loads, ramp_first=False, schematic=False, levels=False):
     """groups: list of (figure, patterns); one transient a pattern.
 
     Counts are carried between runs in ngspice variables, because vectors
     belong to the run that made them. alterparam takes one parameter a line.
-    options are solver settings of this deck alone, given again after every
-    reset because reset reads the netlist's own again.
     """
     patterns = [p for _, group in groups for p in group]
     figures = [name for name, group in groups for _ in group]
@@ -260,7 +257,6 @@ def write_deck(title, groups, path, step, loads, ramp_first=False, schematic=Fal
             f"alterparam start={0 if ramped else 1}",
             f"alterparam release={release * 1e-9:.6g}",
             "reset",
-            *([f"option {options}"] if options else []),
             "save v(flag_max) v(flag_min)" + ("" if levels else "".join(
                 f" v({CENTRE}.{net})" for net in ("first", "centre_first", "last", "centre_last"))),
             f"tran {step}n {stop:.3f}n 0 {MAX_STEP_NS}n",
@@ -285,10 +281,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(HERE))
     args = parser.parse_args(argv)
     out = Path(args.out)
-    # trtol 7 moved no centre margin of the function patterns by more than
-    # 3 % at typical, and the smallest (97 ps) by 1 ps (design notes 10)
     write_deck("function bench", [("wrong", function_patterns())], out / "function.sp",
-               STEP_NS, "array", ramp_first=True, options="trtol=7")
+               STEP_NS, "array", ramp_first=True)
     resolution = [("wrong_high", resolution_patterns([1.194, 1.197, 1.200])),
                   ("wrong_low", resolution_patterns([0.700, 0.702, 0.705]))]
     write_deck("resolution bench", resolution, out / "resolution.sp", STEP_NS, "race")

@@ -69,10 +69,6 @@ set wrong = 0
 foreach centre 0.710 0.700
 alterparam centre_level=$centre
 reset
-
-* trtol 7 moved no release by more than 0.03 ns at typical (design notes
-* 10); reset reads the netlist's own options again
-option trtol=7
 save v(xfix.ctrl_tile) v(flag_max) v(flag_min) v(xfix.xtile.xcentre.beaten_max) v(xfix.xtile.xcentre.beaten_min)
 tran 0.5n 96n
 let half = 0.5 * vdd_level
