@@ -1049,101 +1049,212 @@ the OR tree's spread (28.3 ps) outgrows its replica's lead (26.4 ps).
 10 Run time
 ===========
 
-A whole-tile evaluation costs 20 to 50 s of one core, almost all of it in
-the PSP model evaluations of about 650 devices (some 10 ms a Newton
-iteration, 2,000 to 3,500 iterations an evaluation). An idle microsecond of
-line settling cost about as much as an evaluation, so every bench that does
-not test settling or consecutive evaluations now starts each evaluation from
-the precharge operating point, where the 20 kohm lines are solved exactly:
-the ``step``, ``resolution``, ``speed``, ``energy``, ``lead`` and ``tie``
-benches and all but the first ``function`` pattern, which still follows a
-supply ramp and 1 us of precharge. The ``setup`` bench keeps its pixel step
-one setup time before release, and ``speed`` and ``energy`` still release
-twice in one run, the second time after a 10 ns precharge. A looser
-``reltol`` did not help: at 1e-3 the same evaluation took more Newton
-iterations, not fewer. The CPU time of one run of each bench at typical,
-with the centre cell and front ends extracted, is given below (s, one core,
-with other runs sharing the machine).
+A whole-tile evaluation costs 15 to 50 s of one core, almost all of it in
+the PSP model evaluations of about 750 devices (tile, fixture and line
+loads), some 9 ms a Newton iteration and 1,500 to 3,500 iterations a race.
+In a race at 1.2 V about 140 accepted time points fall in the 1.5 ns after
+the release and 180 around the arrivals, whatever the step cap, so the
+cost follows the number of races and the devices that switch in them. The
+plan allows every simulation of ``make test`` 10,000 CPU-seconds, with
+4,000 more kept for the model's benches. The sign-off of commit b86db25
+summed about 27,000 CPU-seconds of runs in ``signoff/monarc.toml`` alone
+(``offset`` 14,707, ``testmode`` 3,345, ``speed`` 2,301, ``function``
+1,776, ``step`` 1,573, ``skew`` 981, ``setup`` 677, the rest 1,628).
+
+10.1 Changes and their runs
+---------------------------
+
+Each change that can move a figure was run before and after at one corner,
+on the extracted centre cell and front ends, with one ngspice thread a run.
+CPU times are user seconds of one run on a machine shared with other runs,
+so they carry about 10 % of noise.
+
+*Cut-down line loads.* In a bench of one race from the precharge
+operating point the eight loads on each line now carry only the part of
+the front end that reaches the line before the arrival
+(``benches/line_load.py``, 18 of 32 devices, ``benches/loads_race.spice``):
+``step``, ``resolution``, ``lead``, ``tie``, ``offset`` and
+``arrival_load``. Benches of consecutive evaluations (``function``,
+``speed``, ``energy``, ``setup``, ``border``) keep the whole front ends
+(``benches/loads_array.spice``). In the ``lead`` bench at typical the lead
+at 1.2 V moved from 4.906 to 4.905 ps per mV, the lift from 44.22 to
+44.27 mV, the line difference from 0.002 to 0.004 mV and the lead at 0.7 V
+from 61.78 to 62.35 ps per mV, and the run took 38 s against 56 s. A first
+cut that tied the threshold pMOS drain to ground moved the 1.2 V lead to
+4.943 ps per mV and was not kept, and merging the load's pixel segments and
+threshold fingers saved no time and moved the lift by 2 mV.
+
+*No line loads in test mode.* Test mode keeps every evaluate switch off, so
+``benches/testmode.sp`` carries no loads (``benches/loads_none.spice``):
+627 s against 1,032 s at typical, with the same 18 steps and pass at
+1258.1 ns.
+
+*Looser solver tolerances where the figures do not move.* The table below
+gives each trial at typical. ``reltol=1e-3`` moves the timing of races at
+0.7 to 0.9 V far more than a tenth of their margins, so it is used only in
+test mode, whose figures are step counts and a time set by the test clock.
+``trtol=7`` moved every margin of the ``speed`` and ``function`` benches
+by under a tenth, but in the clean-clone sign-off of commit a67cffe it
+stopped the ``function`` run at fast (at the first release, on the control
+block's ``hold`` node) and one ``speed`` run at ss, 1.32 V, -20 C with
+"timestep too small", while both ran through at the configuration's
+``trtol=1`` (scratch runs of the same decks). Both benches therefore keep
+the configuration's tolerances.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Runs in ``signoff run``
-     - One run
-   * - ``offset`` (one sample, up to seven ngspice runs)
+   * - Bench (point)
+     - Setting
+     - Figures before and after
+     - CPU, s
+     - Kept
+   * - ``testmode`` (tt)
+     - ``reltol=1e-3 trtol=7``
+     - 18 steps, 1258.1 ns, unchanged; the same at slow, fast and the
+       ss and ff crossings at 1.08 V, 85 C, with no time reversal
+     - 627 to 338
+     - yes
+   * - ``testmode`` (tt)
+     - ``trtol=7``
+     - unchanged
+     - 627 to 572
+     - no
+   * - ``speed`` (tt, 1.08 V, 85 C)
+     - ``trtol=7``
+     - valid 17.859 to 17.843 ns, every release within 0.03 ns, but
+       "timestep too small" at ss, 1.32 V, -20 C
+     - 134 to 92
+     - no
+   * - ``speed`` (tt, 1.08 V, 85 C)
+     - ``reltol=1e-3 trtol=7``
+     - one release 0.31 ns earlier, more than a tenth of the 2.8 ns
+       margin at the slow point
+     - 157 to 69
+     - no
+   * - ``function`` (tt)
+     - ``trtol=7``
+     - every centre margin within 3 %, the smallest 97.3 to 98.3 ps, but
+       "timestep too small" at fast
+     - about 590 to 364
+     - no
+   * - ``function`` (tt)
+     - ``reltol=1e-3 trtol=7``
+     - margins at 0.72 and 0.92 V up by 47 and 115 %
+     - about 590 to 255
+     - no
+   * - ``step`` (tt, 1.32 V, 85 C)
+     - ``trtol=7``
+     - 0.7 V margins 280.0 to 314.8 ps (12 %)
+     - 89 to 63
+     - no
+   * - ``step`` (tt, 1.32 V, 85 C)
+     - ``reltol=1e-3 trtol=7``
+     - 0.7 V races no longer timed
+     - 89 to 42
+     - no
+   * - ``skew`` (tt)
+     - step cap 20 or 50 ps instead of 10 ps
+     - not compared
+     - 380 either way
+     - no
+
+The generated decks now log each evaluation's centre margins at both
+arbiters, which is what the ``function`` and ``step`` trials compare. The
+trapezoidal method, the Sparse solver and a lower integration order saved
+no time on the ``lead`` bench.
+
+*Three races an offset sample in one session* (note 7.18): 53 to 55 s a
+sample at typical and about 85 s at slow, against 130 to 190 s.
+
+*Configurations side by side.* ``make test`` starts ``signoff/monarc.toml``
+on every core and runs the schematic view and the drawn cells one after
+another beside it on two, so their runs fill the cores that the longest
+runs of the main configuration leave idle.
+
+10.2 Result
+-----------
+
+On a clean clone of commit 2c754e1, on eight cores with nothing else
+running, ``time make test`` gave 2,709 s of wall time, 18,746 s user and
+105 s system: 18,851 CPU-seconds against 10,000. All six configurations ran
+side by side, and the drawn cells and the schematic view ended well within
+the main configuration's run. The table below gives each bench's runs and
+the sum of their wall times from the same run. Ten runs shared the eight
+cores while the short configurations ran, so the sum, 21,321 s, is above
+the CPU time. The ``offset`` bench's own count is 6,532 CPU-seconds, 77 s a
+sample at typical and 87 s at slow, against 54 and 89 s measured on a
+machine that was not full (note 7.18).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration and bench
+     - Runs
+     - Wall time of its runs, s
+   * - ``monarc``: ``offset``
      - 80
-     - 130 to 140
-   * - ``testmode``
+     - 7,452
+   * - ``monarc``: ``function``
      - 3
-     - 815
-   * - ``function``
-     - 3
-     - 615
-   * - ``resolution``
-     - 1
-     - 445
-   * - ``skew``
-     - 3
-     - 290 to 330
-   * - ``energy``
-     - 1 and the planted fault
-     - 250 to 270
-   * - ``setup``
-     - 3
-     - 230
-   * - ``speed``
+     - 2,419
+   * - ``monarc``: ``speed``
      - 12
-     - 170
-   * - ``tie``, ``border``, ``lead``
+     - 2,290
+   * - ``monarc``: ``step``
+     - 12
+     - 1,831
+   * - ``monarc``: ``testmode``
+     - 3
+     - 1,634
+   * - ``monarc``: ``skew``
+     - 3
+     - 1,439
+   * - ``monarc``: ``setup``
+     - 3
+     - 880
+   * - ``monarc``: ``border``, ``resolution``, ``energy``, ``tie``, ``lead``,
+       ``discharge``
+     - 3, 1, 1, 3, 3, 4
+     - 463, 453, 416, 302, 220, 30
+   * - ``schematic``: ``resolution``, ``energy``
+     - 1, 1
+     - 469, 430
+   * - drawn cells: ``centre``, ``first_arrival``, ``last_arrival``,
+       ``mutex``, ``frontend``
      - 3 each
-     - 100, 90, 75
-   * - ``step``
-     - 12
-     - 70
+     - 158, 154, 162, 82, 37
 
-The ``offset`` bench takes about half of the CPU time, and its 80 samples
-already run the fewest transients that bracket two flip points. Three more
-ways to cut the run time were tried on the extracted tile:
+The planted source-side switch reruns the schematic energy row in a patched
+copy, about 500 s more (514 s for the faults check in the run of commit
+a67cffe). At this CPU time a two-core machine would need about 2.6 hours,
+past CI's two; no two-core run was made.
 
-1. A shorter race for the offset samples: every run after the first would
-   end 3 ns after the first run's latest mutex input instead of 19.65 ns
-   after the start. In a scratch run of the first race of sample 1 at
-   typical, ending at 9.95 ns took 2,139 Newton iterations against 2,260
-   to 19.65 ns (29.8 and 29.7 s with the machine loaded; 6.65 ns took
-   1,104): the race itself, not the idle evaluation after it, holds the
-   CPU time, so the change was not kept.
-2. Looser solver tolerances on the same run: ``abstol=1e-10`` took 2,222
-   iterations, ``vntol=1e-5`` 2,261, and both with ``chgtol=1e-15`` 3,476,
-   against 2,260, so none was kept. A looser ``reltol`` had not helped
-   either (above).
-3. The order of the runs. In the run of commit 83c92d6 the three
-   ``testmode`` runs started 2,680 s in, behind the offset samples, and
-   ended 386 s after every other run, with five cores idle. With the
-   longest benches listed first in ``signoff/monarc.toml`` the clean-clone
-   run of commit 24c9c81 still started the ``function``, ``resolution``,
-   ``step`` and ``offset`` runs first, and the ``testmode`` runs started
-   2,435 s in and ended 393 s after every other run: ``signoff run``
-   follows the order of the rows, those of the locked limits file first,
-   not that of the benches. The bench order was put back, and the tail
-   remains.
+10.3 Attempts at the budget
+---------------------------
 
-The sign-off of ``signoff/monarc.toml`` took about 4450 s of the 5007 s of ``make test`` on a
-clean clone of commit 83c92d6 on eight cores (3979 s for the rows, 465 s
-for the planted fault), against the 30 minute aim, with two other
-simulations sharing the machine for its last 40 minutes. The three
-``testmode`` runs, the longest single runs, left most of the cores idle
-near the end. On a clean clone of commit 24c9c81, with nothing else on the
-machine, ``make test`` took 4247 s, 3445 s of it for the rows of
-``signoff/monarc.toml`` and 345 s for its planted fault. Its runs add up to
-about 25,300 CPU-seconds: ``offset`` 14,031, ``testmode`` 2,855, ``speed``
-1,898, ``function`` 1,824, ``step`` 1,686, ``skew`` 901, ``setup`` 594,
-``resolution`` 419, ``border`` 317, ``energy`` 304, ``tie`` 262, ``lead``
-187 and ``discharge`` 22 (the sum of each run's wall time, one core a run).
-The rows of the specification's limits take about 23,000 of them, 48
-minutes on eight cores, so the 30 minute aim cannot be met on the extracted tile without
-taking one of them out of ``signoff run``. No run on two cores has been
-made; it would take at least 3.5 hours.
+The budget of 10,000 CPU-seconds is missed. The attempts are listed below,
+each a whole ``make test`` on a clean clone of the commit named, eight
+cores, nothing else running.
+
+1. Commit b86db25, before this section's changes: about 27,000
+   CPU-seconds of runs in ``signoff/monarc.toml`` alone, 94 minutes of
+   ``.ci/run`` on 6 cores.
+2. Commit a67cffe, with every change of section 10.1 and ``trtol=7`` in the
+   ``speed`` and ``function`` benches: 18,129 s user and 121 s system,
+   2,851 s of wall time. The sign-off failed, because those two benches
+   stopped with "timestep too small" at one point each.
+3. Commit 2c754e1, the same with the ``speed`` and ``function`` benches at
+   the configuration's tolerances: 18,746 s user and 105 s system,
+   2,709 s of wall time, ``SIGNOFF OPEN`` for ``signoff/monarc.toml`` and
+   ``SIGNOFF PASS`` for every other configuration.
+
+The benches of the specification's locked rows alone exceed the budget:
+they take 80 offset samples of about three races, 48 step races, 48 speed
+releases, 36 function evaluations, 12 resolution races, three energy patterns and
+three test-mode sequences of 1.3 us, about 15,500 s of the run above,
+before any row of the project's own. The miss is printed from
+``signoff/pending`` under ``runtime:make_test``, with each bench's share.
 
 ``signoff sim --schematic`` on ``signoff/monarc.toml`` defines the front end
 twice once the centre cell is listed, because the centre's schematic brings

@@ -276,8 +276,11 @@ stand in ``signoff/pending`` until they are.
        from about three races, benches whose figures are counts or whole
        nanoseconds run with looser solver tolerances where a run showed
        the figures unmoved, and the configurations run side by side.
-     - ``.ci/run`` prints ``time make test``; the figure, each bench's
-       share and the attempts are in the README and design notes 10.
+     - ``.ci/run`` prints ``time make test``: 18,851 CPU-seconds on a
+       clean clone of commit 2c754e1 (2,709 s on 8 cores), so the budget
+       is missed and listed as ``runtime:make_test`` in
+       ``signoff/pending``; each bench's share and the three attempts are
+       in design notes 10.
    * - R19
      - The drawn cells' schematics lost their estimated wire loads, so the
        schematic rows ran on a view the specification does not describe,

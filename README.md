@@ -61,25 +61,21 @@ the flags of a flat neighbourhood had depended on the corner.
 
 ## 3 Results
 
-The figures below come from the `signoff run signoff/monarc.toml` of
-`make test` on a clean clone of commit 24c9c81, with the kit's models. In
-that run every front end and the whole centre cell (front end, detectors
-and mutexes) are their extracted layouts, capacitance only, and the control
-block and the tile's wiring between cells are schematics with estimated
-loads. This view is called *extracted* below. The specification names the
-energy row on the schematic, and it is judged here on the extracted view,
-which is stricter: 2.78 pJ with the front ends as schematics (a scratch run
-of the `energy` bench at typical) against 3.62 pJ extracted. The resolution
-rows, named on both views, also run on the schematic in
-`signoff/schematic.toml`. A row that is not met is listed in
-`signoff/pending` with its figure. That commit runs the offset rows with
-the flag search on a 1 mV grid (design notes 7.15), `pixel_settling` with
-the pixel setup time restated as 1.1 us (7.16), the test mode with a
-0.2 ns step cap (7.17) and the new `discharge_budget` row (section 9). The
-offset rows give no figure at slow, because 8 of its 40 samples flip beyond
-25 mV or bracket no flip within six transients; the slow sigmas in the
-table are those of the other samples, read from the bench logs of the same
-run.
+The figures below come from the `signoff run` of each configuration in
+`make test` on a clean clone of commit 2c754e1, with the kit's models. In
+`signoff/monarc.toml` every front end and the whole centre cell (front end,
+detectors and mutexes) are their extracted layouts, capacitance only, and
+the control block and the tile's wiring between cells are schematics with
+estimated loads. This view is called *extracted* below. The specification
+names the resolution rows on both views and the energy row on the
+schematic. `signoff/schematic.toml` runs them on the schematic, where the
+drawn cells take their estimated wire loads again from `build/wired`
+(design notes 7.19), and `signoff/monarc.toml` also judges the energy row
+on the extracted view, which is stricter. A row that is not met is listed
+in `signoff/pending` with its figure. The offset rows give no figure at
+slow, because 7 of its 40 samples flip beyond 25 mV; the sigmas in the
+table are the standard deviations of the flips that the bench logs of the
+same run give.
 
 The figures of the specification's rows are given in the following table.
 
@@ -87,14 +83,15 @@ The figures of the specification's rows are given in the following table.
 |---|---|---|---|---|---|---|
 | Wrong or unresolved flags over 12 patterns (`function_typ`, `function_corners`) | 0 | 0 | extracted | tt, slow, fast | `function` | met |
 | Wrong flags, 3 mV steps at 1.2 V (`resolution_high`) | 0 | 0 of 12 | extracted | tt | `resolution` | met |
-| The same on the schematic | 0 | 2 of 12 (centre at 1.197 V flagged the maximum) | schematic | tt | `resolution` | open |
-| Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 12, also on the schematic | extracted, schematic | tt | `resolution` | met |
+| The same on the schematic | 0 | 0 of 12 | schematic with wire loads | tt | `resolution` | met |
+| Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 12, also on the schematic | extracted, schematic with wire loads | tt | `resolution` | met |
 | Wrong flags, 10 mV step at 1.2 V (`step_high`) | 0 | 0 | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
 | Wrong flags, 5 mV step at 0.7 V (`step_low`) | 0 | 0 | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
-| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 8.91 mV tt (40 of 40 samples), 10.05 mV slow (32 of 40) | extracted | tt, slow | `offset` | open |
-| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 8.05 mV tt (40 of 40 samples, mean -10.2 mV), 9.33 mV slow (32 of 40, mean -12.6 mV) | extracted | tt, slow | `offset` | open |
+| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 8.81 mV tt (40 of 40 samples, mean -1.0 mV), 9.97 mV slow (33 of 40) | extracted | tt, slow | `offset` | open |
+| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 8.02 mV tt (40 of 40 samples, mean -10.2 mV), 9.56 mV slow (33 of 40, mean -12.1 mV) | extracted | tt, slow | `offset` | open |
 | Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 27.2 ns (ss, 1.08 V, 85 C) | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
-| Energy per evaluation (`energy`) | 3 pJ | 3.62 pJ (all pixels at 1.2 V) | extracted | tt | `energy` | open |
+| Energy per evaluation (`energy`) | 3 pJ | 3.63 pJ (all pixels at 1.2 V) | extracted | tt | `energy` | open |
+| The same on the schematic | 3 pJ | 2.84 pJ (all pixels at 1.2 V) | schematic with wire loads | tt | `energy` | met |
 | Test-mode steps passed (`test_steps`) | 18 | 18 | extracted | tt, slow, fast | `testmode` | met |
 | Pass pin after start (`test_time`) | 2000 ns | 1258.1 ns | extracted | tt, slow, fast | `testmode` | met |
 | Model rows, agreement, logic bench and reset, flow | | not built | | | | open |
@@ -103,16 +100,16 @@ The project's own rows are given in the following table.
 
 | Row | Limit | Figure | View | Corners | Bench | Status |
 |---|---|---|---|---|---|---|
-| Arrival lead per mV at 1.2 V (`lead_high`) | 5 ps/mV | 4.91 ps/mV (tt); 6.41 slow, 3.54 fast (printed only) | extracted | tt | `lead` | open |
-| Release lift of a 1.2 V line (`release_lift`) | 50 mV | 44.2 mV | extracted | tt | `lead` | met |
-| Movement difference of two lines 3 mV apart (`line_difference`) | 0.3 mV | 0.002 mV | extracted | tt | `lead` | met |
+| Arrival lead per mV at 1.2 V (`lead_high`) | 5 ps/mV | 4.905 ps/mV (tt); 6.43 slow, 3.51 fast (printed only) | extracted | tt | `lead` | open |
+| Release lift of a 1.2 V line (`release_lift`) | 50 mV | 44.3 mV | extracted | tt | `lead` | met |
+| Movement difference of two lines 3 mV apart (`line_difference`) | 0.3 mV | 0.004 mV | extracted | tt | `lead` | met |
 | OR and AND tree spread | 5 ps | 29.7 and 19.5 ps | extracted | tt | `skew` | open |
 | OR and AND replica bias | 10 ps | 29.2 and 12.8 ps | extracted | tt | `skew` | open |
 | OR replica bias less spread | 2 ps tt, 0 elsewhere | -0.53 ps tt, -0.25 ps slow, +0.69 ps fast | extracted | tt, slow, fast | `skew` | open |
 | AND replica bias less spread | 2 ps tt, 0 elsewhere | -6.7 ps tt, +0.28 ps slow, -9.3 ps fast | extracted | tt, slow, fast | `skew` | open |
 | Arbiter input edge mismatch | 2 ps | 2.73 (OR) and 0.73 ps (AND) | extracted | tt | `skew` | OR open |
 | Wrong flags with a 0.5 V centre step one setup time before release (`pixel_setup`) | 0 | 0 | extracted | tt, slow, fast | `setup` | met |
-| Pixel line error at release after one setup time, 1.1 us (`pixel_settling`) | 0.1 mV | 0.05 mV slow (0.116 mV after 1 us in the run of commit 83c92d6) | extracted | tt, slow, fast | `setup` | met |
+| Pixel line error at release after one setup time, 1.1 us (`pixel_settling`) | 0.1 mV | 0.05 mV slow | extracted | tt, slow, fast | `setup` | met |
 | Discharge at 0.7 V, evaluate to arrival (`discharge_budget`) | 23 ns | 25.29 ns (ss, 1.08 V, -20 C), 24.46 to 25.29 ns at the four points | extracted | slow x 1.08/1.32 V x -20/85 C | `discharge` | open |
 | Wrong flags, 5 mV at 0.7 V with a border line made up to nine front ends (`border_line`) | 0 | 0 | extracted | tt, slow, fast | `border` | met |
 | Unresolved flags with all nine pixels equal (`tie_resolved`) | 0 | 0 | extracted | tt, slow, fast | `tie` | met |
@@ -182,33 +179,40 @@ make test     # the unit tests, the layouts, then the sign-off of every configur
 ```
 
 `.ci/run` checks the tools, installs the Python packages of
-`requirements.txt` and calls `make test`. `make layout` draws the centre
-cell and its leaves into `build/layout/` and writes the front end's
-extracted netlist for the tile, and `make layout-check` signs off each
-drawn cell on its own. `make demo` runs on `signoff/schematic.toml`, the
-tile with every cell from its schematic. `make sizing` rebuilds the gm/ID and delay tables and
-`doc/sizing_tables.png`. `make discharge`, `make arrival-load` and
-`make crossed` are the recorded sweeps of the design notes and the design
-review. The generated decks (`benches/demo.sp`, `benches/function.sp`,
-`benches/resolution.sp`, `benches/resolution_schematic.sp`,
-`benches/step.sp`) are rebuilt by `make decks` from
-`benches/make_decks.py`.
+`requirements.txt`, calls `make test` and prints its `time`, the user and
+system time of every simulation below it included. `make layout` draws the
+centre cell and its leaves into `build/layout/` and writes the front end's
+extracted netlist for the tile and its cut-down copy for the line loads of
+one race, and `make layout-check` signs off each drawn cell on its own.
+`make wired` writes the drawn leaves' schematics with their estimated wire
+loads into `build/wired/`. `make demo` runs on `signoff/schematic.toml`,
+the tile with every cell from its schematic, and prints each evaluation's
+pixels, both flags as 0 or 1 and the expected flags. `make sizing` rebuilds
+the gm/ID and delay tables and `doc/sizing_tables.png`. `make discharge`,
+`make arrival-load` and `make crossed` are the recorded sweeps of the
+design notes and the design review. The generated decks
+(`benches/demo.sp`, `benches/function.sp`, `benches/resolution.sp`,
+`benches/resolution_schematic.sp`, `benches/step.sp`) are rebuilt by
+`make decks` from `benches/make_decks.py`.
 
-`make test` took 4247 s on this machine's eight cores in the run of
-section 3, with nothing else running, 3790 s of it in `signoff/monarc.toml`
-(3445 s for the rows, 345 s for the planted fault), against a 30 minute
-aim. The runs of the rows add up to about 25,300 CPU-seconds, 23,000 of
-them for the rows of the specification's limits, which alone need 48
-minutes on eight cores; the `offset` bench, 80 samples of up to seven
-ngspice runs, takes 14,000 (design notes section 10). No two-core run has
-been made of this version; it would take at least 3.5 hours. `make demo`
-took 90 s on one core, with other runs sharing the machine.
+`make test` runs every configuration in `signoff/` at once: the main one
+on every core and the short ones one after another beside it on two. On a
+clean clone of commit 2c754e1, on this machine's eight cores with nothing
+else running, `time make test` gave 2709 s of wall time, 18,746 s user
+and 105 s system. That is 18,851 CPU-seconds against a budget of 10,000,
+so the run would take about 2.6 hours on a two-core machine, past CI's two
+hours; no two-core run has been made. The miss and each bench's share are
+in `signoff/pending` and design notes section 10. `make demo` took 107 s
+of one core (106.6 s user, 0.6 s system).
 
 ## 6 Files
 
 The circuits are in `cells/`, one block a file. The testbenches are plain
 ngspice decks in `benches/`, around the array fixture
-`benches/fixture.spice`. The layout script is `layout/centre.py`, the
+`benches/fixture.spice`, whose pixel lines take their loads from one of
+`benches/loads_array.spice` (whole front ends, for consecutive
+evaluations), `benches/loads_race.spice` (cut-down front ends, for one
+race) and `benches/loads_none.spice` (test mode). The layout script is `layout/centre.py`, the
 sizing scripts are in `sizing/`, the sequencer in `rtl/`, the unit tests in
 `tests/unit/`, the planted faults in `tests/faults/`, and the datasheet
 notes in `doc/`: `design_review.rst` for the review findings and the runs
