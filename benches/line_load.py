@@ -19,6 +19,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from wire_loads import NetlistError, logical_lines  # noqa: E402
+
 NAME = "line_load"
 PORTS = ["vdd", "vss", "pixel", "precharge_n", "evaluate", "force", "arrival"]
 GATES = {"pixel", "node"}
@@ -40,31 +44,19 @@ class LoadError(Exception):
     """A netlist that gives no line load."""
 
 
-def logical_lines(text):
-    """Lines with '+' continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise LoadError("continuation before any line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.split(";")[0].strip())
-    return lines
-
-
 def parse(text):
     """Ports, devices (name, nets, rest) and capacitors of the one subcircuit."""
-    subckts = [line for line in logical_lines(text) if line.lower().startswith(".subckt")]
+    try:
+        lines = logical_lines(text)
+    except NetlistError as error:
+        raise LoadError(str(error)) from None
+    subckts = [line for line in lines if line.lower().startswith(".subckt")]
     if len(subckts) != 1:
         raise LoadError(f"expected one .subckt, found {len(subckts)}")
     ports = [word for word in subckts[0].split()[2:] if "=" not in word and word.lower() != "params:"]
     inside = False
     mos, mims, wires = [], [], []
-    for line in logical_lines(text):
+    for line in lines:
         lower = line.lower()
         if lower.startswith(".subckt"):
             inside = True

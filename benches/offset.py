@@ -256,6 +256,11 @@ class Session:
         if code != 0:
             raise fp.FlipError(f"{self.label}: ngspice exited with {code}")
 
+    def kill(self):
+        self.process.kill()
+        self.process.wait()
+        self.log.close()
+
 
 class Bench:
     def __init__(self, folder, header, netlist, vdd):
@@ -293,10 +298,13 @@ class Bench:
               file=sys.stderr)
         return run
 
-    def close(self):
+    def close(self, abort=False):
         if self.session is not None:
             session, self.session = self.session, None
-            session.close()
+            if abort:
+                session.kill()
+            else:
+                session.close()
 
 
 def main():
@@ -309,9 +317,7 @@ def main():
         flips = fp.measure(bench.race, vdd, REFERENCE)
         bench.close()
     finally:
-        if bench.session is not None:
-            bench.session.process.kill()
-            bench.session.process.wait()
+        bench.close(abort=True)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"offset: {bench.count} races, {cpu.ru_utime + cpu.ru_stime:.1f} CPU-seconds",
               file=sys.stderr)
