@@ -202,6 +202,8 @@ SCHEMATIC_VIEW = [
 
 # arbiter inputs, timed for the log: a positive margin is a centre that wins
 CENTRE = "xfix.xtile.xcentre"
+
+
 def margins(release):
     after = f"val=$&half rise=1 td={release:.3f}n"
     return [
