@@ -12,8 +12,8 @@ JOBS    ?=
 export TMPDIR := /tmp
 export PDK    := ihp-sg13g2
 
-.PHONY: all decks wired demo unit sizing discharge arrival-load layout frontend-layout frontend-netlist layout-check \
-        crossed signoff test clean
+.PHONY: all decks wired demo unit sizing discharge arrival-load input layout frontend-layout frontend-netlist \
+        layout-check crossed score model-params replay plots logic flow signoff test clean
 
 all: decks
 
@@ -62,6 +62,56 @@ discharge:
 arrival-load:
 	signoff sim $(CONFIG) arrival_load --corner tt
 	@grep -h "^case" build/signoff/monarc.sim.arrival_load/spec/arrival_load/tt/run.log
+
+# ----------------------------------------------------------------------------
+# Pixel input current, charge and noise of one front end at each corner
+# ----------------------------------------------------------------------------
+
+input: layout
+	signoff sim $(CONFIG) input --corner tt,slow,fast
+	signoff sim $(CONFIG) noise --corner tt,slow,fast
+
+# ----------------------------------------------------------------------------
+# Model: scoring any image, and the replay of the tightest extrema
+# ----------------------------------------------------------------------------
+# The parameters are fitted at typical by the model bench itself, on the
+# extracted tile, and refitted whenever a cell, the layout or the
+# characterisation changes.
+
+MODEL_PARAMS := build/signoff/monarc.sim.model/spec/model/tt/params.txt
+
+$(MODEL_PARAMS): cells/*.spice layout/*.py model/characterise.py model/fit.py
+	$(MAKE) -s decks layout
+	signoff sim $(CONFIG) model --corner tt
+
+model-params: $(MODEL_PARAMS)
+
+score: $(MODEL_PARAMS)
+	@if [ -z "$(IMAGE)" ]; then echo "make score: give an image, e.g. make score IMAGE=tests/cases/test_image.txt" >&2; exit 2; fi
+	$(PYTHON) model/score.py "$(IMAGE)" --params $(MODEL_PARAMS) --work build/score
+
+replay: decks layout
+	signoff sim $(CONFIG) replay --corner tt
+	@grep -h "^neighbourhood\|^replay:\|^flags_" build/signoff/monarc.sim.replay/spec/replay/tt/command.log
+
+# ----------------------------------------------------------------------------
+# Test sequencer: logic bench and reset test, and the stock flow
+# ----------------------------------------------------------------------------
+
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	bash flow/run.sh
+
+# ----------------------------------------------------------------------------
+# Datasheet plots from recorded runs
+# ----------------------------------------------------------------------------
+
+# The offset histogram reads the values of a whole signoff run of CONFIG.
+plots: $(MODEL_PARAMS)
+	signoff sim $(CONFIG) agreement --corner tt,slow,fast
+	$(PYTHON) doc/plots.py
 
 # ----------------------------------------------------------------------------
 # Layout of the centre cell and its leaves, and each drawn cell's own sign-off

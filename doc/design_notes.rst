@@ -175,6 +175,35 @@ corner).
 function, and rejects a conditional operator that mixes a string literal
 with ``$sformatf``. The checker avoids both.
 
+3.4 A decision thread that read a changed delay
+-----------------------------------------------
+
+The first model scheduled each arbiter decision in a forked thread that
+read its delay from a module variable when it started. The next schedule
+of the same evaluation had already overwritten it, so ``flag_max`` rose at
+the ``centre_last`` time, 26 ps late. Cause: a forked thread reads its
+arguments only when it starts. Fix: the decision time is passed as the
+thread's own argument and checked against a revision count
+(``model/monarc_model.sv``). A known-answer test of the flag times
+(``tests/cases/model_timing_tb.sv``) caught it.
+
+3.5 Flow constraints of the sequencer
+-------------------------------------
+
+The flags change only within a few nanoseconds of a force edge and are
+sampled two clocks after the last force phase, so ``flow/constraint.sdc``
+gives them a two-cycle path with a 10 ns input delay. An input delay taken
+with ``-reference_pin`` added the clock tree's latency (about 0.36 ns) to the
+``set_max_delay -ignore_clock_latency`` paths of ``rst_n`` and ``ctrl_in``,
+so those inputs use a plain ``-clock clk``. OpenSTA times recovery and
+removal only after ``set sta_recovery_removal_checks_enabled 1``, which
+``flow/timing.tcl`` sets. The stock flow's ``make lvs`` fails as installed,
+so the flow stops at ``finish`` and the sequencer has no LVS. Both corners
+read the flow's one nominal parasitic extraction. ``signoff sim
+signoff/monarc.toml flow`` gave 0 violations and +0.359 and +0.120 ns of
+worst slack at slow and fast (both hold), 281 cells, in about 230
+CPU-seconds on two threads.
+
 4 Simulation
 ============
 
@@ -1261,3 +1290,79 @@ twice once the centre cell is listed, because the centre's schematic brings
 its leaves along, and ngspice then refuses the line loads' m=8. The
 schematic view therefore has its own configuration, ``signoff/schematic.toml``,
 which leaves the centre cell to the decks' own include.
+
+11 Real-number model
+====================
+
+11.1 Shape of the front-end fit
+-------------------------------
+
+The plan's branch equation, t(V) = t_0 + k / ln^2(1 + exp((V - V_t) /
+(2 n U_T))), fits the line fixture's crossing times at 0.7 to 1.2 V within
+0.65 % at typical (``signoff sim signoff/monarc.toml model --corner tt``),
+but the fitted 2 n U_T sits at the search's upper bound of 0.25 V, with
+V_t at 0.597 V and t_0 at 4.2 ns. Cause: over this range the pixel device
+runs in moderate to strong inversion below the cascode and its series
+segments, so the curve is close to square-law and the slope term is a
+shape factor rather than the subthreshold slope. The form is kept, because
+every fitted point lies within the 2 % that the bench requires and the
+``agreement`` row holds between the points (0.56, 0.35 and 0.80 % at tt,
+slow and fast, ``signoff sim signoff/monarc.toml agreement --corner
+tt,slow,fast``). The datasheet states the parameters as a fit.
+
+11.2 The planted grant swap and the drawn centre cell
+-----------------------------------------------------
+
+The plan plants the swapped grants in ``cells/centre.spice`` and expects a
+model row to fail, because the model reads the flags' sense on the tile's
+own wiring. In ``signoff/monarc.toml`` the centre cell is simulated from
+its extraction, which a patch to the schematic does not reach, so the
+fault would not be caught there (a scratch run with the extracted centre
+replaced by the patched schematic turned ``max_sense`` to -1). Fix: the
+``model`` bench and its three rows also run in ``signoff/schematic.toml``,
+where the decks and the characterisation take the centre cell from its
+schematic, and the fault is planted there. With the patch the model
+flagged 0 of 185 maxima and gave 14,747 false flags (``signoff sim
+signoff/schematic.toml model --corner tt`` in a patched copy), against 100
+and 100 % and none without it.
+
+11.3 Cost of a mismatch sample
+------------------------------
+
+The plan gives ``model_mismatch`` about 30 CPU-seconds a sample. With the
+whole characterisation of the ``model`` bench in each sample (front end,
+detector events, arbiter bisection, centre-cell races) and the tile race,
+a sample at slow took 157 to 168 CPU-seconds, 6,500 for the 40 samples
+(``signoff sim signoff/monarc.toml model_mismatch --corner slow --samples
+2``). The detector event transient alone takes about 76 s at typical, and
+a step cap of 25 ps instead of 10 ps left its cost unchanged (125 against
+120 CPU-seconds for the ``model`` bench) while moving the tree delays by
+0.2 to 0.3 ps, so the cap stayed at 10 ps. Fix: a mismatch sample fits the
+front end at five levels and takes the trees from its own tile race with
+every pixel at 1.2 V. The branches' own spread leaves one neighbour clearly
+first and one clearly last, so each tree output gives a single-input path
+delay with the sample's mismatch in it, and the replicas come from the
+centre's arrival. Position and input-count terms and the arbiters' offset
+(0.24 ps at typical) are left at zero there. The flags' senses are read
+from the same race where both arbiters saw at least 10 ps, and from one
+more race with the centre 30 mV up otherwise. The same two samples then
+took 65 and 86 CPU-seconds and gave 0.54 and 58.9 % of maxima flagged
+(mean 29.7 %, against 29.2 % with the whole characterisation). The row is
+a stretch row and follows the decision offset (about 10 mV sigma at
+slow).
+
+11.4 Replay of the tightest extrema
+-----------------------------------
+
+``make replay`` runs the 3x3 neighbourhoods of the test image's 20
+tightest maxima and 20 tightest minima on the tile at typical (every front
+end and the centre cell extracted), each a race from the precharge
+operating point with the nine pixel sources at the image's volts, in four
+sessions side by side, and compares the flags with the model's, fitted in
+the same run. The margins run from 0.013 to 0.40 mV (maxima) and 0.055 to
+0.56 mV (minima). No flag differed from the model's or from the exact
+comparison (``signoff sim signoff/monarc.toml replay --corner tt``, 1,173
+CPU-seconds of races and about 130 of characterisation, 6 minutes 41
+seconds on four cores). The OR replica's lead of about 35 ps favours the
+centre by about 7 mV at 1.2 V, and the AND replica's lag of about 15 ps
+by about 3 mV, so both tight cases resolve toward the centre.

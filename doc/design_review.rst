@@ -45,8 +45,12 @@ The first review found the following cases.
        model's hit rates below 97 and 95 %.
      - serious
      - Signed replica bias toward the centre, larger than the spread.
-     - ``skew`` bench (bias and margin rows). The model rows and the
-       ``replay`` bench are not built yet and stand in ``signoff/pending``.
+     - ``skew`` bench (bias and margin rows); the ``model`` rows, with the
+       trees characterised by position and by 1, 2, 4 and 8 inputs
+       together, and the image in volts at full precision; ``make replay``
+       (the 20 tightest maxima and 20 tightest minima of the test image,
+       margins 0.013 to 0.56 mV, on the extracted tile at typical: no flag
+       differs from the model's or from the exact comparison).
    * - R3
      - A source-side evaluate switch empties the pixel channel during
        precharge, and its refill through nine front ends on a 20 kohm line
@@ -100,9 +104,10 @@ The first review found the following cases.
      - The model has no test mode, so the logic bench cannot see a step
        order fault.
      - moderate
-     - The model takes ``test`` and ``force0..8``.
-     - Not built yet: the model and ``logic`` bench stand in
-       ``signoff/pending``.
+     - The model takes ``test`` and ``force0..8`` with a characterised
+       force-to-arrival delay, and ``ctrl`` low resets it.
+     - ``logic_bench`` row (failures 0) and the planted ``step_order``
+       fault, which the bench fails with 17 failures.
    * - R9
      - The kit's fixed 4 nm width and 2 nm length errors were left out of
        the mismatch budget.
@@ -219,7 +224,7 @@ with the runs that now cover them.
      - No bench drives all nine pixels equal.
      - moderate
      - Ties resolve to logic levels within 30 ns at every corner; the flags
-       of a flat neighbourhood are stated in the README.
+       of a flat neighbourhood are stated in the README and the datasheet.
      - ``tie`` bench at every corner (rows ``tie_resolved`` and
        ``tie_time``).
 
@@ -227,9 +232,9 @@ with the runs that now cover them.
 ===============================
 
 The tile was drawn and extracted, and its rows were run on the extracted
-view. The review of that run found the cases below. R16, R17 and R20 ask
-for a revised front end and datasheet figures that are not built yet, and
-stand in ``signoff/pending`` until they are.
+view. The review of that run found the cases below. R16 and R17 ask for a
+revised front end that is not built yet, and stand in ``signoff/pending``
+until it is.
 
 .. list-table::
    :header-rows: 1
@@ -302,5 +307,8 @@ stand in ``signoff/pending`` until they are.
      - moderate
      - The datasheet states the DC input current of a front end at 0.7 and
        1.2 V at every corner.
-     - Open: a DC run of one front end at each corner, quoted in the
-       datasheet, which stands in ``signoff/pending``.
+     - ``make input`` (``benches/input.sp``, one extracted front end on an
+       ideal source, operating point with ``ctrl`` low): 0.25 and 4.4 nA
+       at 0.7 and 1.2 V at typical, 0.04 and 0.82 nA at slow, 1.44 and
+       23.9 nA at fast, quoted in the datasheet section 3.2 with the
+       charge of one release.

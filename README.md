@@ -94,7 +94,16 @@ The figures of the specification's rows are given in the following table.
 | The same on the schematic | 3 pJ | 2.84 pJ (all pixels at 1.2 V) | schematic with wire loads | tt | `energy` | met |
 | Test-mode steps passed (`test_steps`) | 18 | 18 | extracted | tt, slow, fast | `testmode` | met |
 | Pass pin after start (`test_time`) | 2000 ns | 1258.1 ns | extracted | tt, slow, fast | `testmode` | met |
-| Model rows, agreement, logic bench and reset, flow | | not built | | | | open |
+| True maxima of the test image flagged (`model_max_hits`) | 97 % | 100 % (185 of 185) | model fitted on the extracted tile | tt | `model` | met |
+| True minima flagged (`model_min_hits`) | 95 % | 100 % (173 of 173) | model fitted on the extracted tile | tt | `model` | met |
+| False flags beyond a 10 mV margin (`model_false_flags`) | 0 | 0 | model fitted on the extracted tile | tt | `model` | met |
+| The three model rows on the schematic | as above | 100 %, 100 %, 0 | model fitted on the schematic with wire loads | tt | `model` | met |
+| Maxima flagged with the extracted tile's mismatch (`model_mismatch_max_hits`, stretch) | 90 % | @@MM_README@@ | model with each sample's offsets | slow, 40 samples | `model_mismatch` | printed only |
+| Model crossing time against the transistors (`model_agreement`) | 10 % | 0.56 % tt, 0.35 % slow, 0.80 % fast | model, extracted front end | tt, slow, fast | `agreement` | met |
+| Sequencer bench failures (`logic_bench`) | 0 | 0 | RTL around the model | | `logic` | met |
+| Sequencer outputs unknown after reset (`logic_reset`) | 0 | 0 | RTL | | `logic` | met |
+| Routing and antenna violations (`flow_violations`) | 0 | 0 | routed sequencer | | `flow` | met |
+| Worst setup or hold slack, 5 % derate (`flow_slack_slow`, `flow_slack_fast`) | 0 ns | +0.359 ns slow, +0.120 ns fast | routed sequencer | slow, fast | `flow` | met |
 
 The project's own rows are given in the following table.
 
@@ -114,6 +123,21 @@ The project's own rows are given in the following table.
 | Wrong flags, 5 mV at 0.7 V with a border line made up to nine front ends (`border_line`) | 0 | 0 | extracted | tt, slow, fast | `border` | met |
 | Unresolved flags with all nine pixels equal (`tie_resolved`) | 0 | 0 | extracted | tt, slow, fast | `tie` | met |
 | Latest flag settling with all nine pixels equal (`tie_time`) | 30 ns | 0 ns (no flag leaves its low level) | extracted | tt, slow, fast | `tie` | met |
+
+The model rows come from `model/monarc_model.sv`, a real-number
+SystemVerilog model whose parameters the `model` bench fits at each run
+from simulations of the drawn blocks, and which then scores the committed
+128x128 test image (`tests/cases/test_image.txt`, written by
+`tests/cases/test_image.py`). `make replay` ran the 20 tightest maxima and
+20 tightest minima of that image (margins 0.013 to 0.56 mV) on the
+extracted tile at typical, and no flag differed from the model's. The
+sequencer's rows come from an Icarus testbench around the model
+(`benches/logic_bench.sv`, `benches/logic_reset.sv`) and from the stock
+OpenROAD flow on sg13g2_stdcell (`flow/run.sh`). The planted faults are
+caught: the swapped grants by the schematic's model rows, the swapped
+steps by the logic bench, the cut via by the mutex's LVS and the
+source-side switch by the schematic's energy row. The datasheet,
+`doc/datasheet.rst`, gives every figure with its view and run.
 
 The OR tree's replica must lead by more than the tree's spread, and the AND
 tree's replica must trail by less than the lead of a 3 mV step at 1.2 V, so
@@ -165,8 +189,9 @@ lets the line loads' m=8 reach their capacitors. The design notes (section
 ## 5 Set-up and use
 
 The project needs the machine's EDA tools on PATH: ngspice, Icarus Verilog,
-Yosys, KLayout, Magic, Netgen, GNU make, Python 3 with NumPy and gdstk, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+Yosys, OpenROAD, KLayout, Magic, Netgen, GNU make, Python 3 with NumPy,
+Matplotlib and gdstk, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
 command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
@@ -185,7 +210,13 @@ centre cell and its leaves into `build/layout/` and writes the front end's
 extracted netlist for the tile and its cut-down copy for the line loads of
 one race, and `make layout-check` signs off each drawn cell on its own.
 `make wired` writes the drawn leaves' schematics with their estimated wire
-loads into `build/wired/`. `make demo` runs on `signoff/schematic.toml`,
+loads into `build/wired/`. `make score IMAGE=path` scores any image with
+the model fitted at typical: a text file of volts (`ROWS COLS` on the first
+line, then the rows) or an 8-bit greyscale PNG, mapped onto 0.7 to 1.2 V.
+`make replay` is the recorded run of the tightest extrema on the
+transistors, `make input` the pixel input current, charge and noise of one
+front end at each corner, `make logic` and `make flow` the sequencer's
+bench and flow on their own, and `make plots` the datasheet's plots. `make demo` runs on `signoff/schematic.toml`,
 the tile with every cell from its schematic, and prints each evaluation's
 pixels, both flags as 0 or 1 and the expected flags. `make sizing` rebuilds
 the gm/ID and delay tables and `doc/sizing_tables.png`. `make discharge`,
@@ -213,8 +244,10 @@ ngspice decks in `benches/`, around the array fixture
 `benches/loads_array.spice` (whole front ends, for consecutive
 evaluations), `benches/loads_race.spice` (cut-down front ends, for one
 race) and `benches/loads_none.spice` (test mode). The layout script is `layout/centre.py`, the
-sizing scripts are in `sizing/`, the sequencer in `rtl/`, the unit tests in
-`tests/unit/`, the planted faults in `tests/faults/`, and the datasheet
-notes in `doc/`: `design_review.rst` for the review findings and the runs
-that cover them, and `design_notes.rst` for the design failures met and
-their fixes.
+sizing scripts are in `sizing/`, the sequencer in `rtl/`, its flow script
+and constraints in `flow/`, the real-number model, its characterisation
+and the image scorer in `model/`, the unit tests in `tests/unit/`, the test
+image and other test inputs in `tests/cases/`, the planted faults in
+`tests/faults/`, and the documents in `doc/`: `datasheet.rst`,
+`design_review.rst` for the review findings and the runs that cover them,
+and `design_notes.rst` for the design failures met and their fixes.
