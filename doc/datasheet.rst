@@ -172,9 +172,10 @@ table.
 
 The input current is gate current of the pixel devices. At the fast corner
 (85 C) nine front ends at 1.2 V draw 215 nA, which holds a line 4.3 mV
-below its source through 20 kohm. The drop is shared by lines at nearly the
-same level, and it changes by about 0.1 mV between lines 3 mV apart at
-1.2 V. The charge that the front ends give back at release is taken up by
+below its source through 20 kohm. Lines at nearly the same level share the
+drop. The current grows about 17-fold from 0.7 to 1.2 V, so between lines
+3 mV apart at 1.2 V the drop differs by about 0.07 mV (an estimate from
+those two points). The charge that the front ends give back at release is taken up by
 the line's own capacitance, which is why the lift stays within 50 mV, and
 it flows back by the next release.
 
@@ -193,7 +194,8 @@ When all nine pixels are equal, neither flag rises, at every corner and at
 flat neighbourhood is flagged neither a maximum nor a minimum. Both mutexes
 resolve within the 30 ns to a logic level. The outcome is set by the
 replica biases against the trees' delays with eight inputs switching
-together, and it is not a specified behaviour of a near tie with mismatch.
+together. With mismatch the branches' offsets decide a flat neighbourhood,
+so it can then raise either flag.
 
 3.4 Test mode
 -------------
@@ -247,8 +249,8 @@ and holds ``test`` and ``tile_force`` low.
 4 Performance
 =============
 
-The transistor figures come from the ``signoff run`` of each configuration
-in ``make test`` on a clean clone of commit 2c754e1, with the kit's models.
+The figures come from the ``signoff run`` of each configuration in
+``make test`` on a clean clone of commit 18e1c61, with the kit's models.
 The view called *extracted* simulates every front end and the whole centre
 cell from their drawn layouts (capacitance only), with the control block
 and the wiring between cells as schematics with estimated loads. The view
@@ -362,7 +364,7 @@ The rows of the specification are given in the following table.
      - met
    * - Maxima flagged with mismatch at slow (``model_mismatch_max_hits``, stretch)
      - at least 90 %
-     - @@MMHITS@@
+     - 50.6 %, mean of 40 samples
      - model with the extracted tile's offsets
      - ``model_mismatch``, slow, 40 samples
      - printed only
@@ -670,7 +672,7 @@ flag on a pixel whose nearest competitor beats it by more than 10 mV.
      - ``agreement``
    * - Maxima flagged with the extracted tile's mismatch at slow (stretch)
      - at least 90 %
-     - @@HITS_MM_SHORT@@
+     - 50.6 %, mean of 40 samples (stretch, printed only)
      - ``model_mismatch``, 40 samples
    * - Flags of the 20 tightest maxima and 20 tightest minima (margins 0.013
        to 0.56 mV) on the transistor tile that differ from the model's
@@ -838,7 +840,7 @@ in the following table.
    * - Hit rates with mismatch
      - 90.81 % of pixels agree, 537 of 1243 maxima detected, 16 Monte Carlo
        runs at typical (section III)
-     - @@HITS_MM@@
+     - 50.6 % of true maxima flagged, mean of 40 samples of the extracted tile's mismatch at slow (model); the decision offset sigma is 8 to 10 mV
 
 The published hit percentages count every pixel whose output equals the
 exact extraction, so most of a percentage is made of correctly quiet
@@ -861,7 +863,7 @@ tt,slow,fast``).
 .. image:: discharge_time.png
 
 The decision offsets of the 40 mismatch samples at typical and at slow are
-shown below as flip points less 1.2 V (extracted, @@OFFSET_RUN@@). The
+shown below as flip points less 1.2 V (extracted, ``offset`` bench of the ``signoff run`` of commit 18e1c61 on a clean clone). The
 samples whose flip lies beyond 25 mV give no figure and are not drawn.
 
 .. image:: offset_histogram.png

@@ -1278,6 +1278,12 @@ cores, nothing else running.
    2,709 s of wall time, ``SIGNOFF OPEN`` for ``signoff/monarc.toml`` and
    ``SIGNOFF PASS`` for every other configuration.
 
+With the model's benches and the flow added, the clean-clone ``make test``
+of commit 18e1c61 took 20,090 s user and 145 s system and 3,110 s of wall
+time, against the whole budget of 14,000 CPU-seconds, while two other
+single-threaded simulations shared the machine. The model's benches and the
+flow took about 3,100 of it, within their 4,000.
+
 The benches of the specification's locked rows alone exceed the budget:
 they take 80 offset samples of about three races, 48 step races, 48 speed
 releases, 36 function evaluations, 12 resolution races, three energy patterns and
@@ -1347,9 +1353,10 @@ centre's arrival. Position and input-count terms and the arbiters' offset
 from the same race where both arbiters saw at least 10 ps, and from one
 more race with the centre 30 mV up otherwise. The same two samples then
 took 65 and 86 CPU-seconds and gave 0.54 and 58.9 % of maxima flagged
-(mean 29.7 %, against 29.2 % with the whole characterisation). The row is
-a stretch row and follows the decision offset (about 10 mV sigma at
-slow).
+(mean 29.7 %, against 29.2 % with the whole characterisation). In the
+clean-clone ``make test`` of commit 18e1c61 the 40 samples took 2,456
+CPU-seconds and flagged 50.6 % of maxima on average. The row is a stretch
+row and follows the decision offset (about 10 mV sigma at slow).
 
 11.4 Replay of the tightest extrema
 -----------------------------------

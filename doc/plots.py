@@ -60,22 +60,23 @@ def crossing_ns(volts, p):
     return p["t0_ns"] + p["k_ns"] / softplus ** 2
 
 
-def read_offsets(values):
-    """Per-sample flip points of the offset rows, by corner."""
-    if not values.is_file():
-        raise PlotError(f"{values}: no values file of a sign-off run")
+def read_offsets(folder):
+    """Flip points of each offset sample with a figure, by row and corner.
+
+    A sample whose flip lies beyond the bench's window ends without one and
+    is left out.
+    """
+    if not folder.is_dir():
+        raise PlotError(f"{folder}: no offset runs of a sign-off")
     offsets = {}
-    with open(values) as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] not in ("offset_max", "offset_min"):
-                continue
-            corner = row["where"].split("/")[0]
-            try:
-                offsets.setdefault((row["row"], corner), []).append(float(row["value"]))
-            except ValueError:
-                continue
+    for log in sorted(folder.glob("*_sample_*/command.log")):
+        corner = log.parent.name.split("_sample_")[0]
+        text = log.read_text()
+        for row, name in (("offset_max", "max_mv"), ("offset_min", "min_mv")):
+            if match := re.search(rf"^{name} = (\S+)$", text, re.MULTILINE):
+                offsets.setdefault((row, corner), []).append(float(match[1]))
     if not offsets:
-        raise PlotError(f"{values}: no offset samples")
+        raise PlotError(f"{folder}: no offset samples")
     return offsets
 
 
@@ -108,12 +109,12 @@ def plot_discharge(folder, out):
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    figure.savefig(out, dpi=80)
     plt.close(figure)
 
 
-def plot_offsets(values, out):
-    offsets = read_offsets(values)
+def plot_offsets(folder, out):
+    offsets = read_offsets(folder)
     figure, panels = plt.subplots(1, 2, figsize=(8, 3.5), sharey=True)
     for axes, row in zip(panels, ("offset_max", "offset_min")):
         for corner in ("tt", "slow"):
@@ -126,7 +127,7 @@ def plot_offsets(values, out):
         axes.legend(fontsize=8)
     panels[0].set_ylabel("samples")
     figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    figure.savefig(out, dpi=80)
     plt.close(figure)
 
 
@@ -156,7 +157,7 @@ def plot_hits(table, out):
     axes.set_title("Model flags on the test image, typical")
     axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.06), ncol=2)
     figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    figure.savefig(out, dpi=80)
     plt.close(figure)
 
 
@@ -166,14 +167,15 @@ def main():
                         default=ROOT / "build/signoff/monarc.sim.agreement/spec/agreement")
     parser.add_argument("--score", type=Path,
                         default=ROOT / "build/signoff/monarc.sim.model/spec/model/tt/score/score.txt")
-    parser.add_argument("--values", type=Path, default=ROOT / "build/signoff/monarc/spec/values.csv")
+    parser.add_argument("--offset", type=Path, default=ROOT / "build/signoff/monarc/spec/offset",
+                        help="the offset runs of a whole signoff run")
     parser.add_argument("--out", type=Path, default=DOC)
     args = parser.parse_args()
 
     try:
         plot_discharge(args.agreement, args.out / "discharge_time.png")
         plot_hits(args.score, args.out / "hit_map.png")
-        plot_offsets(args.values, args.out / "offset_histogram.png")
+        plot_offsets(args.offset, args.out / "offset_histogram.png")
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

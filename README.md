@@ -62,7 +62,7 @@ the flags of a flat neighbourhood had depended on the corner.
 ## 3 Results
 
 The figures below come from the `signoff run` of each configuration in
-`make test` on a clean clone of commit 2c754e1, with the kit's models. In
+`make test` on a clean clone of commit 18e1c61, with the kit's models. In
 `signoff/monarc.toml` every front end and the whole centre cell (front end,
 detectors and mutexes) are their extracted layouts, capacitance only, and
 the control block and the tile's wiring between cells are schematics with
@@ -98,7 +98,7 @@ The figures of the specification's rows are given in the following table.
 | True minima flagged (`model_min_hits`) | 95 % | 100 % (173 of 173) | model fitted on the extracted tile | tt | `model` | met |
 | False flags beyond a 10 mV margin (`model_false_flags`) | 0 | 0 | model fitted on the extracted tile | tt | `model` | met |
 | The three model rows on the schematic | as above | 100 %, 100 %, 0 | model fitted on the schematic with wire loads | tt | `model` | met |
-| Maxima flagged with the extracted tile's mismatch (`model_mismatch_max_hits`, stretch) | 90 % | @@MM_README@@ | model with each sample's offsets | slow, 40 samples | `model_mismatch` | printed only |
+| Maxima flagged with the extracted tile's mismatch (`model_mismatch_max_hits`, stretch) | 90 % | 50.6 % (mean of 40 samples) | model with each sample's offsets | slow, 40 samples | `model_mismatch` | printed only |
 | Model crossing time against the transistors (`model_agreement`) | 10 % | 0.56 % tt, 0.35 % slow, 0.80 % fast | model, extracted front end | tt, slow, fast | `agreement` | met |
 | Sequencer bench failures (`logic_bench`) | 0 | 0 | RTL around the model | | `logic` | met |
 | Sequencer outputs unknown after reset (`logic_reset`) | 0 | 0 | RTL | | `logic` | met |
@@ -228,13 +228,20 @@ design notes and the design review. The generated decks
 
 `make test` runs every configuration in `signoff/` at once: the main one
 on every core and the short ones one after another beside it on two. On a
-clean clone of commit 2c754e1, on this machine's eight cores with nothing
-else running, `time make test` gave 2709 s of wall time, 18,746 s user
-and 105 s system. That is 18,851 CPU-seconds against a budget of 10,000,
-so the run would take about 2.6 hours on a two-core machine, past CI's two
-hours; no two-core run has been made. The miss and each bench's share are
-in `signoff/pending` and design notes section 10. `make demo` took 107 s
-of one core (106.6 s user, 0.6 s system).
+clean clone of commit 18e1c61, on this machine's eight cores, `time make
+test` gave 3110 s of wall time, 20,090 s user and 145 s system. Two other
+single-threaded simulations shared the machine for most of that run, so
+the figures are somewhat high. That is 20,235 CPU-seconds against the
+budget of 14,000 (10,000 for the transistor rows and 4,000 for the model,
+agreement, model mismatch, replay and flow benches and their faults), so
+the run would take about 2.8 hours on a two-core machine, past CI's two
+hours; no two-core run has been made. The model's benches and the flow
+took about 3,100 of them (`model_mismatch` 2,456, the `model` bench and
+its fault on both views about 340, `agreement` 52, `flow` about 230). The
+miss and each bench's share are in `signoff/pending` and design notes
+section 10. `make demo` took 107 s of one core (106.6 s user, 0.6 s
+system). `make replay` is not part of `make test`; it took 6 minutes 41
+seconds on four cores, about 1,300 CPU-seconds.
 
 ## 6 Files
 
