@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 export PDK    := ihp-sg13g2
 
 .PHONY: all decks wired demo unit sizing discharge arrival-load input layout frontend-layout frontend-netlist \
-        layout-check crossed score model-params replay plots logic flow signoff test clean
+        layout-check crossed score model-params replay mismatch-split plots logic flow signoff test clean
 
 all: decks
 
@@ -93,6 +93,16 @@ score: $(MODEL_PARAMS)
 replay: decks layout
 	signoff sim $(CONFIG) replay --corner tt
 	@grep -h "^neighbourhood\|^replay:\|^flags_" build/signoff/monarc.sim.replay/spec/replay/tt/command.log
+
+# ----------------------------------------------------------------------------
+# Mismatch: the decision's spread by block and the branch's by device group
+# ----------------------------------------------------------------------------
+
+SPLIT := build/signoff/monarc.sim.mismatch_split/spec/mismatch_split
+
+mismatch-split: layout
+	signoff sim $(CONFIG) mismatch_split --corner tt,slow --samples 40 $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) benches/mismatch_split_summary.py $(SPLIT)
 
 # ----------------------------------------------------------------------------
 # Test sequencer: logic bench and reset test, and the stock flow
