@@ -1373,3 +1373,106 @@ CPU-seconds of races and about 130 of characterisation, 6 minutes 41
 seconds on four cores). The OR replica's lead of about 35 ps favours the
 centre by about 7 mV at 1.2 V, and the AND replica's lag of about 15 ps
 by about 3 mV, so both tight cases resolve toward the centre.
+
+12 Front end without a series stop
+==================================
+
+12.1 Split of the drawn design
+------------------------------
+
+``make mismatch-split`` splits the decision's mismatch on the extracted
+tile. Each sample runs one race of the tile with every pixel at 1.2 V and
+one race of a line fixture that holds a copy of the extracted front end
+for each device group, mismatched in that group alone (the kit's
+``mm_ok=0`` on every other device), plus copies with every device and with
+none mismatched. The decision at each arbiter is split into the front
+ends' part (the earliest or latest neighbour's arrival against the
+centre's) and the detectors' part (tree path less replica), which add up to
+it exactly. The arbiter's own offset is bisected on the mutex leaf with its
+mismatch, so it is an instance apart from the centre's. The figures of the
+design as drawn before the revision (commit cd7cd8a, 40 samples at each
+corner, seeds 1 to 40 at both) are given in the following tables, in ps
+and in mV at the pixel through the lead of the fixture (5.08 ps per mV at
+typical, 6.79 at slow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Maximum, tt
+     - Minimum, tt
+     - Maximum, slow
+     - Minimum, slow
+   * - Front ends
+     - 45.3 ps, 8.92 mV
+     - 41.1 ps, 8.09 mV
+     - 82.5 ps, 12.16 mV
+     - 84.2 ps, 12.41 mV
+   * - Detectors
+     - 9.4 ps, 1.86 mV
+     - 8.2 ps, 1.62 mV
+     - 18.2 ps, 2.68 mV
+     - 13.0 ps, 1.92 mV
+   * - Arbiter (leaf)
+     - 1.6 ps, 0.32 mV
+     - 1.7 ps, 0.33 mV
+     - 2.9 ps, 0.43 mV
+     - 3.0 ps, 0.44 mV
+   * - Whole decision
+     - 40.4 ps, 7.95 mV
+     - 39.9 ps, 7.86 mV
+     - 77.7 ps, 11.46 mV
+     - 80.0 ps, 11.78 mV
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group of the branch
+     - tt
+     - slow
+   * - Pixel segments
+     - 13.6 ps, 2.68 mV
+     - 16.0 ps, 2.35 mV
+   * - Cascode
+     - 6.9 ps, 1.35 mV
+     - 8.4 ps, 1.24 mV
+   * - Series stop switch
+     - 21.7 ps, 4.27 mV
+     - 49.8 ps, 7.34 mV
+   * - Threshold pMOS
+     - 7.0 ps, 1.38 mV
+     - 7.8 ps, 1.15 mV
+   * - First buffer and foot
+     - 7.4 ps, 1.46 mV
+     - 9.5 ps, 1.40 mV
+   * - Latch, clear and reset
+     - 2.3 ps, 0.45 mV
+     - 1.8 ps, 0.27 mV
+   * - Other buffers
+     - 3.3 ps, 0.65 mV
+     - 5.7 ps, 0.84 mV
+   * - Precharge pMOS
+     - 2.1 ps, 0.41 mV
+     - 1.4 ps, 0.21 mV
+   * - Test nMOS
+     - 0.1 ps, 0.02 mV
+     - 0.1 ps, 0.01 mV
+   * - Capacitors
+     - 4.0 ps, 0.79 mV
+     - 5.5 ps, 0.81 mV
+   * - Root sum of the groups
+     - 29.0 ps, 5.72 mV
+     - 55.0 ps, 8.11 mV
+   * - The nine tile arrivals, pooled
+     - 31.0 ps, 6.10 mV
+     - 61.2 ps, 9.02 mV
+
+The series stop switch is the largest group at both corners, as the
+design review found (R16). The detectors' part is not their mismatch
+alone: a tree's path delay depends on how closely its inputs arrive, so
+it correlates negatively with the front ends' part (-0.60 and -0.24 at
+typical), which is why the front ends' part exceeds the whole decision.
+The clean figure for the detectors remains the run with only them
+mismatched (2.3 and 1.7 ps on the schematic, R17). The decision comes to
+1.30 times the pooled branch sigma. The samples took 2,083 CPU-seconds at
+each corner (about 52 s a sample with three at once).
