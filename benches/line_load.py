@@ -26,12 +26,12 @@ from wire_loads import NetlistError, logical_lines  # noqa: E402
 NAME = "line_load"
 PORTS = ["vdd", "vss", "pixel", "precharge_n", "evaluate", "force", "arrival"]
 GATES = {"pixel", "node"}
-CHAIN = {"node", "cascode", "drain", "s1", "s2", "s3", "s4", "s5", "sense", "precharge"}
+CHAIN = {"node", "drain", "s1", "s2", "s3", "s4", "s5", "sense", "precharge"}
 CAPACITOR_NETS = {"pixel", "node"}
 
 # levels held from release to the arrival
 TIES = {
-    "falling": "vdd",       # stop switch closed
+    "enable": "evaluate",   # cascode gate follows evaluate until the branch fires
     "sharp": "vdd",         # latch pull-up off
 }
 

@@ -29,9 +29,17 @@ xmn_pix6    s5       pixel       vss      vss sg13_lv_nmos w=0.8u l=1.8u   ; nar
 
 xmp_pre     node     precharge_n vdd      vdd sg13_lv_pmos w=2u   l=0.13u  ; node back within 0.1 mV in 10 ns from a forced 0 V
 xc_node     node     vss         cap_cmim w=7u   l=7u   m=1                 ; 74 fF, top plate on the node, grounded plate shields it
-xmn_eval    node     evaluate    cascode  vss sg13_lv_nmos w=1.5u l=0.8u   ; cascode, holds the drain near 0.59 V, 1.2 um2 against its gate energy
-xmn_stop    cascode  falling     drain    vss sg13_lv_nmos w=2u   l=0.13u  ; switch, opens at the arrival so the node stops near the trip
+xmn_eval    node     enable      drain    vss sg13_lv_nmos w=1.5u l=0.8u   ; cascode, holds the drain near 0.65 V, 1.2 um2 against its gate energy
 xmn_test    node     force       vss      vss sg13_lv_nmos w=0.5u l=0.5u   ; long L keeps the off leakage small
+
+* cascode gate
+* The cascode is also the stop, so nothing but the pixel segments lies in
+* series with it. Its gate takes evaluate through a transmission gate until
+* the branch fires. The pull-down waits for arrival, one stage after the
+* transmission gate has opened, so it never draws on the shared evaluate net.
+xmn_pass    enable   falling     evaluate vss sg13_lv_nmos w=0.5u l=0.13u  ; full low level in precharge, test mode and power-up
+xmp_pass    enable   rising      evaluate vdd sg13_lv_pmos w=0.5u l=0.13u  ; gate up in 0.27 ns (10 to 90 %), 2.6 ps of release mismatch
+xmn_cutoff  enable   arrival     vss      vss sg13_lv_nmos w=0.3u l=0.13u  ; narrow for the arrival load, cascode off 80 ps after it
 
 * ----------------------------------------------------------------------------
 * Threshold stage
@@ -59,7 +67,7 @@ xmn_b1_foot stack    precharge_n vss      vss sg13_lv_nmos w=0.5u l=0.13u
 * buffer chain, fanout about 3
 xmp_b2      rising   sharp       vdd      vdd sg13_lv_pmos w=1u   l=0.13u
 xmn_b2      rising   sharp       vss      vss sg13_lv_nmos w=0.5u l=0.13u
-xmp_b3      falling  rising      vdd      vdd sg13_lv_pmos w=2u   l=0.13u  ; also drives the stop switch
+xmp_b3      falling  rising      vdd      vdd sg13_lv_pmos w=2u   l=0.13u
 xmn_b3      falling  rising      vss      vss sg13_lv_nmos w=1u   l=0.13u
 xmp_b4      arrival  falling     vdd      vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ; about 30 ps edge into the tree inputs and 5 fF
 xmn_b4      arrival  falling     vss      vss sg13_lv_nmos w=2u   l=0.13u ng=2

@@ -16,8 +16,8 @@ While ``ctrl`` is low every branch precharges a cap_cmim node to VDD. When
 ``ctrl`` rises the node discharges through a cascode and an nMOS gated by
 the pixel voltage, so a brighter pixel reaches the trip point of its
 threshold stage sooner. A regenerative threshold stage and a buffer chain
-turn the slow crossing into a sharp arrival edge, and a stop switch ends the
-discharge once the branch has fired. An OR tree finds the first neighbour
+turn the slow crossing into a sharp arrival edge, and once the branch has
+fired its own gate takes the cascode's gate low, which ends the discharge. An OR tree finds the first neighbour
 arrival and an AND tree the last. Two mutex arbiters compare each with the
 centre's own arrival, which passes through a replica of one tree path. The
 maximum arbiter flags the centre when it beats the first neighbour, and the
@@ -239,7 +239,7 @@ matched. The step table is given below.
 A stuck-low arrival of neighbour j in the OR tree fails step max j, and a
 stuck-high one fails max 0. In the AND tree a stuck-high arrival fails
 min j and a stuck-low one fails min 0. Test mode does not exercise the pixel
-nMOS, the evaluate cascode or the stop switch, and it does not measure the
+nMOS, the cascode or the gate that drives it, and it does not measure the
 decision offset, so a front end whose discharge path is broken or slow
 passes it.
 

@@ -1476,3 +1476,190 @@ The clean figure for the detectors remains the run with only them
 mismatched (2.3 and 1.7 ps on the schematic, R17). The decision comes to
 1.30 times the pooled branch sigma. The samples took 2,083 CPU-seconds at
 each corner (about 52 s a sample with three at once).
+
+12.2 Stop through the cascode's gate
+------------------------------------
+
+The series stop switch is gone, so the cascode's source is the pixel
+stack's drain and no minimum-length device carries the discharge current.
+The cascode's gate (``enable``) takes ``evaluate`` through a transmission
+gate (0.5 um by 0.13 um each, gated by ``falling`` and ``rising``) until
+the branch fires, and a 0.3 um pull-down gated by ``arrival`` takes it low
+80 ps after the arrival, one stage after the transmission gate has opened,
+so the pull-down never draws on the shared ``evaluate`` net. The
+transmission gate passes a full low level, so precharge, test mode and the
+power-up ramp keep the cascode off (at most 18 mV on its gate in
+precharge, 6 mV in test mode and 57 to 100 mV during the supply ramp, line
+fixture, schematic, at every corner). The drain sits at 0.651 V during a
+1.2 V race at typical, against 0.584 V under the switch.
+
+The figures of the attempts are listed below. Each is on the schematic: a
+line fixture of one front end on 20 kohm and 10 fF with eight loads, only
+that front end mismatched, 40 samples, its time from ``evaluate`` to
+``arrival`` referred to the pixel through the fixture's own lead, and the
+tile's lead, lift, slowest discharge at 0.7 V (ss, both supplies and both
+temperature extremes) and energy on the schematic view with its wire
+loads. The design with the series switch gave 30.95 ps at 3.83 ps per mV
+(8.08 mV) at typical and 63.49 ps at 5.56 ps per mV (11.42 mV) at slow in
+the same fixture, against the branch budget of 3.7 mV.
+
+1. A NAND2 of ``evaluate`` and ``falling`` with an inverter on the
+   cascode's gate: 23.1 ps over 80 samples (4.78 mV) at typical, 4.90 mV
+   at slow. Lead 4.63 ps per mV, lift 47.4 mV, discharge 22.86 ns, energy
+   3.021 pJ, so the gate's own nets cost the energy row. On the extracted
+   front end (drawn by ``layout/centre.py``) the tile's lead was 5.40 ps
+   per mV and the extracted energy 3.95 pJ against 3.63 pJ before.
+2. Attempt 1 with the cascode at 3 um by 1.6 um: 4.02 mV at typical and
+   3.79 mV at slow, lead 5.26 ps per mV, but the discharge took 24.45 ns.
+3. Attempt 2 with nine pixel segments of 1.2 um by 1.8 um (2.25 times the
+   gate area at the same W/L) and a 27 um pixel capacitor: 14.46 ps, but
+   the fixture's lead fell to 3.11 ps per mV (4.65 mV), 4.39 mV at slow,
+   tile lead 3.20 ps per mV. More pixel gate area at the same W/L cost
+   more lead than it saved in sigma, because more of the node's charge goes
+   into the pixel channel and drain at release. This goes against the
+   plan's remedy for the pixel term (review R17).
+4. The transmission gate above with every size kept (the design as it
+   stands): 24.2 ps over 80 samples at 4.49 ps per mV (5.38 mV) at
+   typical, 33.0 ps at 5.84 ps per mV (5.65 mV) at slow; lead 4.92 ps per
+   mV on the schematic (``signoff sim signoff/monarc.toml lead --corner tt
+   --schematic``), lift 44.5 mV, discharge 22.49 to 22.79 ns, energy
+   2.892 pJ on the schematic with its wire loads (``signoff sim
+   signoff/schematic.toml energy --corner tt``).
+5. Attempt 4 with the cascode at 2.1 um by 1.15 um and a 6.7 um node
+   capacitor: 5.06 mV at typical, within sampling error of attempt 4.
+6. Attempt 4 with the cascode at 3 um by 1.6 um and a 6.5 um node
+   capacitor: 4.78 mV at typical and 4.70 mV at slow, lead 5.07 ps per
+   mV, lift 47.7 mV, discharge 22.47 ns, but 3.036 pJ on the schematic
+   energy row, which the design as it stands meets.
+
+With the switch gone the cascode is a main term of the branch (11.3 ps of
+24.2 at typical, 21.2 ps at slow, where it is the largest), beside the
+pixel segments (17.2 and 19.5 ps) and the threshold pMOS (11.0 and
+12.0 ps). Its gate's own mismatch moves the release by 2.6 ps. None of the
+attempts reaches the 3.7 mV branch budget. Attempt 4 is the design as it
+stands, because it keeps the schematic energy row that attempts 1 and 6
+lose. On the schematic its lead is under 5 ps per mV, but on the extracted
+tile it is above (note 12.3).
+
+12.3 Operating point at ss, 1.08 V, -20 C
+-----------------------------------------
+
+With the revised front end drawn and extracted, the ``speed`` bench's
+operating point failed at ss, 1.08 V, -20 C with the centre at 0.700 V
+(gmin and source stepping failed, then "timestep too small" in the
+transient operating point), although the 0.710 V case of the same run
+converged. A line fixture of the schematic front end failed its operating
+point at that corner too. Cause: ngspice's homotopy does not close on the
+revised front end at that corner; no node is left floating. Fix:
+``rshunt=1e12`` in the configuration's options, which puts 1 pA per volt
+on every node, a thousandth of the pixel input's smallest gate current
+there (0.04 nA). With it, the failing point converged at 27.68 ns and the
+other three points of the slow process gave 26.483, 28.153 and 27.401 ns
+against 26.483, 28.153 and 27.402 ns without it (``signoff sim
+signoff/monarc.toml speed --corner slow --at vdd=1.08,1.32 --at
+temp=-20,85``, extracted).
+
+The same runs put the revised front end's ``valid_time`` at 28.15 ns at
+ss, 1.08 V, 85 C against 27.23 ns before. Its discharge at 0.7 V, slow
+process, takes 25.6 to 26.3 ns (``discharge`` bench, extracted) against
+24.5 to 25.3 ns, although the schematic gave 22.5 to 22.8 ns: the
+extracted node carries about 17 fF of wiring, and the node approaches the
+drain's level more closely before the trip (49 mV of margin at 0.7 V and
+slow on the schematic).
+
+12.4 Split of the revised design
+--------------------------------
+
+``make mismatch-split`` on the revised front end, drawn and extracted
+(40 samples at each corner, seeds 1 to 40; the stop group is now the gate
+that drives the cascode's gate), gave the figures below, in ps and in mV at
+the pixel through the fixture's lead (5.77 ps per mV at typical, 6.89 at
+slow). The slow samples ran with ``rshunt=1e12`` (note 12.3); without it 5
+of them failed their operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Maximum, tt
+     - Minimum, tt
+     - Maximum, slow
+     - Minimum, slow
+   * - Front ends
+     - 27.1 ps, 4.69 mV
+     - 23.8 ps, 4.13 mV
+     - 35.6 ps, 5.17 mV
+     - 31.9 ps, 4.63 mV
+   * - Detectors
+     - 11.4 ps, 1.98 mV
+     - 7.3 ps, 1.27 mV
+     - 15.3 ps, 2.22 mV
+     - 9.2 ps, 1.33 mV
+   * - Arbiter (leaf)
+     - 1.6 ps, 0.28 mV
+     - 1.7 ps, 0.29 mV
+     - 2.9 ps, 0.42 mV
+     - 3.0 ps, 0.43 mV
+   * - Whole decision
+     - 25.1 ps, 4.36 mV
+     - 24.0 ps, 4.17 mV
+     - 32.9 ps, 4.77 mV
+     - 31.5 ps, 4.58 mV
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group of the branch
+     - tt
+     - slow
+   * - Pixel segments
+     - 18.3 ps, 3.17 mV
+     - 18.5 ps, 2.68 mV
+   * - Cascode
+     - 13.5 ps, 2.33 mV
+     - 23.4 ps, 3.40 mV
+   * - Gate of the cascode's gate
+     - 2.5 ps, 0.43 mV
+     - 4.7 ps, 0.68 mV
+   * - Threshold pMOS
+     - 9.2 ps, 1.60 mV
+     - 9.7 ps, 1.41 mV
+   * - First buffer and foot
+     - 9.5 ps, 1.65 mV
+     - 11.0 ps, 1.59 mV
+   * - Latch, clear and reset
+     - 3.0 ps, 0.52 mV
+     - 2.7 ps, 0.39 mV
+   * - Other buffers
+     - 4.1 ps, 0.71 mV
+     - 6.8 ps, 0.98 mV
+   * - Precharge pMOS
+     - 2.0 ps, 0.34 mV
+     - 1.2 ps, 0.18 mV
+   * - Test nMOS
+     - 0.1 ps, 0.01 mV
+     - 0.1 ps, 0.01 mV
+   * - Capacitors
+     - 4.4 ps, 0.76 mV
+     - 5.4 ps, 0.79 mV
+   * - Root sum of the groups
+     - 27.3 ps, 4.73 mV
+     - 34.8 ps, 5.05 mV
+   * - Every device
+     - 20.4 ps, 3.54 mV
+     - 28.1 ps, 4.07 mV
+   * - The nine tile arrivals, pooled
+     - 23.2 ps, 4.03 mV
+     - 29.7 ps, 4.30 mV
+
+Without the series switch the decision's sigma falls from 7.95 and 7.86 mV
+to 4.36 and 4.17 mV at typical and from 11.46 and 11.78 mV to 4.77 and
+4.58 mV at slow, under the 5 mV rows but above the plan's 4.5 mV budget at
+slow. The lead at 1.2 V rises on the extracted tile (5.77 ps per mV in the
+fixture against 5.08), which is most of the gain at typical. The branch is
+at 4.0 and 4.3 mV (pooled arrivals), above its 3.7 mV budget, with the
+pixel segments and the cascode as its largest terms; the cascode is the
+largest at slow. The detectors' part does not fall, as expected, and stays
+within about 2 mV of which most is the correlation of note 12.1 rather
+than their own mismatch. The run took 1,851 CPU-seconds at typical and
+2,191 at slow.

@@ -802,9 +802,10 @@ def last_arrival(library, kit):
 # Five pixel segments stand at the left under the pixel cap, with three
 # threshold fingers over them. The fourth finger, the first buffer, the
 # sense clear and the buffer chain follow, so sense and sharp stay within a
-# few slots. The last segment sits beside the stop switch and the cascode at
-# the right end, where the falling edge reaches the stop switch across one
-# slot. The node runs the length of the cell instead, being quiet and
+# few slots. The cascode gate's pass pair and pull-down stand beside the
+# last buffer, which drives them, and the last segment and the cascode sit
+# at the right end, one slot from the pass pair. The node runs the length
+# of the cell instead, being quiet and
 # loaded by its own cap. Each top plate comes down through a Metal5 island
 # outside its bottom plate, the pixel cap's at the left edge and the node
 # cap's in the gap between the caps, on the node track. Each bottom plate
@@ -812,11 +813,11 @@ def last_arrival(library, kit):
 # lies over the node cap.
 
 FRONTEND_BOTTOM = ("xmn_pix6", "xmn_pix5", "xmn_pix4", "xmn_pix3", "xmn_pix2", "xmn_b1", "xmn_clear", "xmn_b1_foot",
-                   "xmn_inv_pre", "xmn_b2", "xmn_b3", "xmn_b4_1", "xmn_b4_2", "xmn_pix1", "xmn_stop", "xmn_eval",
-                   "xmn_test")
+                   "xmn_inv_pre", "xmn_b2", "xmn_b3", "xmn_b4_1", "xmn_b4_2", "xmn_cutoff", "xmn_pass",
+                   "xmn_pix1", "xmn_eval", "xmn_test")
 FRONTEND_TOP    = (None, "xmp_pre", "xmp_th_1", "xmp_th_2", "xmp_th_3", "xmp_th_4", "xmp_latch", "xmp_b1",
-                   "xmp_reset", "xmp_b2", "xmp_b3", "xmp_b4_1", "xmp_b4_2", "xmp_inv_pre", None, None,
-                   None)
+                   "xmp_reset", "xmp_b2", "xmp_b3", "xmp_b4_1", "xmp_b4_2", None, "xmp_pass",
+                   "xmp_inv_pre", None, None)
 # Left diffusions that keep a column off its neighbour in the other row
 FRONTEND_LEFT   = {"xmp_th_1": "vdd", "xmp_th_2": "sense", "xmp_th_3": "vdd", "xmp_th_4": "sense",
                    "xmp_latch": "sense", "xmn_clear": "sense"}

@@ -26,10 +26,12 @@ CANDIDATES = [
 ]
 
 def stack_key(stack, design):
-    """Table key of a pixel geometry under the design's own cascode and stop switch."""
+    """Table key of a pixel geometry under the design's own cascode (and stop switch, if any)."""
     cascode, stop = design["cascode"], design["stop"]
-    return (f"{stack[0]}x{stack[1]:g}x{stack[2]:g}+{cascode['width']:g}/{cascode['length']:g}"
-            f"+{stop['width']:g}/{stop['length']:g}/{stop['fingers']}")
+    key = f"{stack[0]}x{stack[1]:g}x{stack[2]:g}+{cascode['width']:g}/{cascode['length']:g}"
+    if stop:
+        key += f"+{stop['width']:g}/{stop['length']:g}/{stop['fingers']}"
+    return key
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -128,19 +130,22 @@ def read_frontend(path=FRONTEND):
     node_cap = only([d for d in capacitors if d[1][0] != pixel], "node cap_cmim", path)
     node = node_cap[1][0]
 
-    # cascode on the node, stop switch under it
-    cascode = only([d for d in mos if d[2] == NMOS and d[1][1] == evaluate],
-                   f"nMOS gated by {evaluate}", path)
-    if cascode[1][0] != node:
-        raise ValueError(f"{path}: cascode {cascode[0]} has its drain off {node}")
-    stop = only([d for d in mos if d[2] == NMOS and d[1][0] == cascode[1][2]],
-                f"stop switch under {cascode[0]}", path)
-    if stop[1][1] in (pixel, evaluate, node):
-        raise ValueError(f"{path}: stop switch {stop[0]} is gated by {stop[1][1]}")
-    drain = stop[1][2]
+    # cascode on the node, over the pixel chain or over a series stop switch
+    segments = [d for d in mos if d[2] == NMOS and d[1][1] == pixel]
+    cascode = only([d for d in mos if d[2] == NMOS and d[1][0] == node and d[1][2] != vss],
+                   f"nMOS from {node} to the pixel chain", path)
+    if cascode[1][1] in (pixel, node):
+        raise ValueError(f"{path}: cascode {cascode[0]} is gated by {cascode[1][1]}")
+    stop = None
+    drain = cascode[1][2]
+    if not any(d[1][0] == drain for d in segments):
+        stop = only([d for d in mos if d[2] == NMOS and d[1][0] == drain],
+                    f"stop switch under {cascode[0]}", path)
+        if stop[1][1] in (pixel, evaluate, node):
+            raise ValueError(f"{path}: stop switch {stop[0]} is gated by {stop[1][1]}")
+        drain = stop[1][2]
 
     # pixel segments, a chain from the drain to vss
-    segments = [d for d in mos if d[2] == NMOS and d[1][1] == pixel]
     chain, net = [], drain
     while net != vss:
         step = [d for d in segments if d[1][0] == net]
@@ -172,7 +177,7 @@ def read_frontend(path=FRONTEND):
         "node_cap": size(node_cap),
         "pixel_cap": size(pixel_cap),
         "cascode": size(cascode),
-        "stop": size(stop),
+        "stop": size(stop) if stop else None,
         "trip": size(trip),
         "sense_devices": [d for d in mos if sense in d[1]],
         "sense_wire_f": sum(number(w[3]) for w in wires if sense in (w[1].lower(), w[2].lower())),

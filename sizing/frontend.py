@@ -259,8 +259,9 @@ def main():
     own_row = rows[0]
     cascode, stop, trip = design["cascode"], design["stop"], design["trip"]
     node_cap, pixel_cap = design["node_cap"], design["pixel_cap"]
+    switch = f"stop {stop['width']:g}/{stop['length']:g} um" if stop else "stop through the cascode gate"
     print(f"design: pixel nMOS {own[0]} x {own[1]:g}/{own[2]:g} um, cascode "
-          f"{cascode['width']:g}/{cascode['length']:g} um, stop {stop['width']:g}/{stop['length']:g} um, "
+          f"{cascode['width']:g}/{cascode['length']:g} um, {switch}, "
           f"threshold pMOS {trip['width']:g}/{trip['length']:g} um")
     print(f"        node cap_cmim {node_cap['width']:g} x {node_cap['length']:g} um, pixel cap_cmim "
           f"{pixel_cap['width']:g} x {pixel_cap['length']:g} um (line lift not modelled, pixel stiff)")

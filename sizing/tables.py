@@ -100,14 +100,17 @@ def device_deck(corner, stacks, design):
         lines.append(f"vmp{k} dp{k} dp 0")
         lines.append(mos(f"xp{k}", f"dp{k}", 0, "sp", "sp", branch.PMOS, 1, length))
 
-    # branches: cascode and stop switch over the series segments
+    # branches: cascode (and stop switch, if any) over the series segments
     lines += ["vgs gs 0 0.7", "vds ds 0 0.6", "vsw sw 0 1.2"]
     for k, stack in enumerate(stacks):
         lines.append(f"vmb{k} ds b{k}_n 0")
         lines.append(mos(f"xc{k}", f"b{k}_n", "sw", f"b{k}_c", 0, branch.NMOS,
                          cascode["width"], cascode["length"], cascode["fingers"]))
-        lines.append(mos(f"xt{k}", f"b{k}_c", "sw", f"b{k}_0", 0, branch.NMOS,
-                         stop["width"], stop["length"], stop["fingers"]))
+        if stop:
+            lines.append(mos(f"xt{k}", f"b{k}_c", "sw", f"b{k}_0", 0, branch.NMOS,
+                             stop["width"], stop["length"], stop["fingers"]))
+        else:
+            lines.append(f"vt{k} b{k}_c b{k}_0 0")
         lines += segment_lines(f"b{k}", f"b{k}_0", "gs", stack)
 
     # pixel segments alone, drain on ds

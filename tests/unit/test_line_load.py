@@ -16,8 +16,8 @@ NETLIST = """* frontend, extracted by Magic
 .subckt frontend vdd vss pixel precharge_n evaluate force arrival
 X0 arrival falling vdd vdd sg13_lv_pmos w=2u l=0.13u
 X1 drain pixel vss vss sg13_lv_nmos w=0.8u l=1.8u
-X2 node evaluate cascode vss sg13_lv_nmos w=1.5u l=0.8u
-X3 cascode falling drain vss sg13_lv_nmos w=2u l=0.13u
+X2 node enable drain vss sg13_lv_nmos w=1.5u l=0.8u
+X3 enable falling evaluate vss sg13_lv_nmos w=0.5u l=0.13u
 X4 node precharge_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 X5 sense node vdd vdd sg13_lv_pmos w=4u l=0.8u
 X6 vss precharge sense vss sg13_lv_nmos w=0.3u l=1u
@@ -45,17 +45,18 @@ class Cut(unittest.TestCase):
         self.devices = devices(self.text)
 
     def test_discharge_path_kept(self):
-        self.assertEqual(self.count, 8)
+        self.assertEqual(self.count, 7)
         self.assertEqual(sorted(self.devices),
-                         ["C0", "C1", "C3", "X1", "X10", "X11", "X2", "X3", "X4", "X5", "X6", "X7", "X8"])
+                         ["C0", "C1", "C3", "X1", "X10", "X11", "X2", "X4", "X5", "X6", "X7", "X8"])
 
-    def test_buffers_dropped(self):
+    def test_buffers_and_cascode_gate_dropped(self):
         self.assertNotIn("X0", self.devices)
+        self.assertNotIn("X3", self.devices)
         self.assertNotIn("X9", self.devices)
         self.assertNotIn("C2", self.devices)
 
-    def test_stop_and_latch_tied_off(self):
-        self.assertEqual(self.devices["X3"][:4], ["cascode", "vdd", "drain", "vss"])
+    def test_cascode_gate_and_latch_tied_off(self):
+        self.assertEqual(self.devices["X2"][:4], ["node", "evaluate", "drain", "vss"])
         self.assertEqual(self.devices["X8"][:4], ["vdd", "vdd", "sense", "vdd"])
 
     def test_wiring_to_dropped_nets(self):
@@ -74,7 +75,7 @@ class Cut(unittest.TestCase):
 class Refusals(unittest.TestCase):
     def test_untied_net_fails(self):
         with self.assertRaises(LoadError):
-            cut(NETLIST.replace("X3 cascode falling drain", "X3 cascode hold drain"))
+            cut(NETLIST.replace("X2 node enable drain", "X2 node hold drain"))
 
     def test_other_ports_fail(self):
         with self.assertRaises(LoadError):
@@ -86,7 +87,7 @@ class Refusals(unittest.TestCase):
 
     def test_garbled_line_fails(self):
         with self.assertRaises(LoadError):
-            cut(NETLIST.replace("X2 node evaluate cascode vss sg13_lv_nmos w=1.5u l=0.8u", "X2 node sg13_lv_nmos"))
+            cut(NETLIST.replace("X2 node enable drain vss sg13_lv_nmos w=1.5u l=0.8u", "X2 node sg13_lv_nmos"))
 
     def test_not_a_netlist_fails(self):
         with self.assertRaises(LoadError):

@@ -26,6 +26,24 @@ class ReadFrontend(unittest.TestCase):
         self.assertEqual(sorted(d[0] for d in design["sense_devices"]),
                          ["xmn_b1", "xmn_clear", "xmp_b1", "xmp_latch", "xmp_th"])
 
+    def test_stop_through_the_cascode_gate(self):
+        design = read_frontend()
+        self.assertIsNone(design["stop"])
+        self.assertEqual((design["cascode"]["width"], design["cascode"]["length"]), (1.5, 0.8))
+
+    def test_series_stop_switch(self):
+        text = FRONTEND.read_text()
+        old = "xmn_eval    node     enable      drain "
+        self.assertIn(old, text)
+        text = text.replace(old, "xmn_eval    node     enable      cascode ", 1)
+        text = text.replace(".ends frontend", "xmn_stop cascode falling drain vss sg13_lv_nmos w=2u l=0.13u\n.ends frontend")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "frontend.spice"
+            path.write_text(text)
+            design = read_frontend(path)
+        self.assertEqual((design["stop"]["width"], design["stop"]["length"]), (2.0, 0.13))
+        self.assertEqual(design["nets"]["drain"], "drain")
+
     def garbled(self, old, new):
         text = FRONTEND.read_text()
         self.assertIn(old, text)
