@@ -232,9 +232,9 @@ with the runs that now cover them.
 ===============================
 
 The tile was drawn and extracted, and its rows were run on the extracted
-view. The review of that run found the cases below. R16 and R17 ask for a
-revised front end that is not built yet, and stand in ``signoff/pending``
-until it is.
+view. The review of that run found the cases below. R17 asks for a
+resize of the revised front end that is not built yet, and stands in
+``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -253,10 +253,13 @@ until it is.
      - The stop acts through the cascode's gate, driven by a small gate of
        the branch's own from ``evaluate`` and its trip, so no
        minimum-length device carries the discharge current.
-     - Open: the front end still stops through its series switch. The
-       revised front end, its split by device group as a recorded make
-       target and the ``offset`` rows at typical and slow are listed in
-       ``signoff/pending`` (``cascode_gate_stop``, ``mismatch_split``).
+     - The series switch is removed and a transmission gate and a
+       pull-down of the branch's own drive the cascode's gate (design notes
+       12.2). ``make mismatch-split`` on the extracted tile, before and
+       after (design notes 12.1 and 12.4): the decision's sigma fell from
+       7.95 and 7.86 mV to 4.36 and 4.17 mV at typical and from 11.46 and
+       11.78 mV to 4.77 and 4.58 mV at slow; the ``offset`` rows of the
+       ``signoff run`` of commit 5263d30 give @@OFFSETS@@.
    * - R17
      - Without the stop switch the threshold stage, first buffer, cascode,
        other buffers and capacitors still take the whole 2.5 mV branch
@@ -267,9 +270,14 @@ until it is.
        arbiter paths at most 1 mV; the threshold pMOS and first buffer
        shrink with the pixel term, and the pixel capacitor and setup time
        are restated with the pixel gate area.
-     - Open with R16: the ``offset`` rows stay in ``signoff/pending`` with
-       their figures, and the split by block and device group is listed
-       as ``mismatch_split``.
+     - ``make mismatch-split`` (design notes 12.4): with the switch gone
+       the branch is at 4.0 mV at typical and 4.3 mV at slow (the nine tile
+       arrivals pooled), still above its 3.7 mV, with the pixel segments
+       and the cascode as its largest terms, and the detectors' and
+       arbiters' parts within about 2 and 0.4 mV. More pixel gate area at
+       the same W/L lost more lead than it gained in sigma on the schematic
+       (design notes 12.2, attempt 3). The resize of the revised front end
+       is listed in ``signoff/pending`` (``frontend_resize``).
    * - R18
      - The sign-off summed about 27,000 CPU-seconds of runs in
        ``signoff/monarc.toml`` and would take about four hours on two
