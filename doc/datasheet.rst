@@ -140,34 +140,34 @@ table.
      - 1.1 us
      - ``setup`` bench of ``signoff run``, extracted
    * - Release lift of a 1.2 V line
-     - 44.3 mV
+     - 47.8 mV
      -
      -
      - ``lead`` bench, extracted
    * - DC input current of one front end, ``ctrl`` low, pixel at 0.7 V
      - 0.25 nA
-     - 0.04 nA
+     - 0.05 nA
      - 1.44 nA
      - ``make input``, extracted front end
    * - The same, pixel at 1.2 V
-     - 4.4 nA
-     - 0.82 nA
+     - 4.5 nA
+     - 0.83 nA
      - 23.9 nA
      - ``make input``, extracted front end
    * - Charge given back to the line after release by one front end, 1.2 V
-     - 27.5 fC
-     - 20.5 fC
-     - 33.5 fC
+     - 29.6 fC
+     - 23.5 fC
+     - 35.2 fC
      - ``make input``, extracted front end
    * - The same, 0.7 V
-     - 14.7 fC
-     - 11.7 fC
-     - 18.3 fC
+     - 15.3 fC
+     - 12.1 fC
+     - 19.0 fC
      - ``make input``, extracted front end
    * - Net charge of one evaluation, release to the next release, 1.2 V
-     - 0.15 fC
-     - 0.08 fC
-     - 0.77 fC
+     - 0.14 fC
+     - -0.02 fC
+     - 0.92 fC
      - ``make input``, extracted front end
 
 The input current is gate current of the pixel devices. At the fast corner
@@ -250,7 +250,7 @@ and holds ``test`` and ``tile_force`` low.
 =============
 
 The figures come from the ``signoff run`` of each configuration in
-``make test`` on a clean clone of commit 18e1c61, with the kit's models.
+``make test`` on a clean clone of commit d685003, with the kit's models.
 The view called *extracted* simulates every front end and the whole centre
 cell from their drawn layouts (capacitance only), with the control block
 and the wiring between cells as schematics with estimated loads. The view
@@ -304,31 +304,31 @@ The rows of the specification are given in the following table.
      - met
    * - Decision offset sigma, maximum, 1.2 V (``offset_max``)
      - at most 5 mV
-     - 8.81 mV tt (40 of 40 samples), 9.97 mV slow (33 of 40)
+     - 5.37 mV tt, 5.76 mV slow (40 of 40 samples at each)
      - extracted
      - ``offset``, tt, slow
      - open
    * - Decision offset sigma, minimum, 1.2 V (``offset_min``)
      - at most 5 mV
-     - 8.02 mV tt (40 of 40), 9.56 mV slow (33 of 40)
+     - 5.65 mV tt, 6.27 mV slow (40 of 40 samples at each)
      - extracted
      - ``offset``, tt, slow
      - open
    * - Both flags valid after ``ctrl`` rises, neighbours at 0.705 V (``valid_time``)
      - at most 30 ns
-     - 27.2 ns (ss, 1.08 V, 85 C)
+     - 28.2 ns (ss, 1.08 V, 85 C)
      - extracted
      - ``speed``, 3 corners with crossings
      - met
    * - Energy per evaluation, precharge included (``energy``)
      - at most 3 pJ
-     - 3.63 pJ (all pixels at 1.2 V)
+     - 3.89 pJ (all pixels at 1.2 V)
      - extracted
      - ``energy``, tt
      - open
    * - The same on the schematic
      - at most 3 pJ
-     - 2.84 pJ (all pixels at 1.2 V)
+     - 2.89 pJ (all pixels at 1.2 V)
      - schematic with wire loads
      - ``energy`` of ``signoff/schematic.toml``, tt
      - met
@@ -364,13 +364,13 @@ The rows of the specification are given in the following table.
      - met
    * - Maxima flagged with mismatch at slow (``model_mismatch_max_hits``, stretch)
      - at least 90 %
-     - 50.6 %, mean of 40 samples
+     - 66.0 %, mean of 40 samples
      - model with the extracted tile's offsets
      - ``model_mismatch``, slow, 40 samples
      - printed only
    * - Model crossing time against the transistors (``model_agreement``)
      - within 10 %
-     - 0.56 % tt, 0.35 % slow, 0.80 % fast
+     - 0.79 % tt, 0.34 % slow, 0.62 % fast
      - model against extracted front end
      - ``agreement``, tt, slow, fast
      - met
@@ -418,25 +418,25 @@ The project's own rows are given in the following table.
      - Status
    * - Arrival lead per mV at 1.2 V (``lead_high``)
      - at least 5 ps/mV
-     - 4.905 ps/mV at tt; 6.43 slow and 3.51 fast, printed only
+     - 5.545 ps/mV at tt; 6.68 slow and 4.17 fast, printed only
      - extracted
      - ``lead``
-     - open
+     - met
    * - Release lift of a 1.2 V line (``release_lift``)
      - at most 50 mV
-     - 44.3 mV
+     - 47.8 mV
      - extracted
      - ``lead``
      - met
    * - Movement difference of two lines 3 mV apart (``line_difference``)
      - at most 0.3 mV
-     - 0.004 mV
+     - 0.062 mV
      - extracted
      - ``lead``
      - met
    * - OR and AND tree spread
      - at most 5 ps
-     - 29.7 and 19.5 ps
+     - 29.7 and 19.6 ps
      - extracted
      - ``skew``
      - open
@@ -448,19 +448,19 @@ The project's own rows are given in the following table.
      - open
    * - OR replica bias less spread
      - 2 ps at tt, 0 elsewhere
-     - -0.53 ps tt, -0.25 ps slow, +0.69 ps fast
+     - -0.52 ps tt, -0.25 ps slow, +0.69 ps fast
      - extracted
      - ``skew``
      - open
    * - AND replica bias less spread
      - 2 ps at tt, 0 elsewhere
-     - -6.7 ps tt, +0.28 ps slow, -9.3 ps fast
+     - -6.8 ps tt, +0.28 ps slow, -9.3 ps fast
      - extracted
      - ``skew``
      - open
    * - Arbiter input edge mismatch, OR and AND
      - at most 2 ps
-     - 2.73 and 0.73 ps
+     - 2.71 and 0.72 ps
      - extracted
      - ``skew``
      - OR open
@@ -478,7 +478,7 @@ The project's own rows are given in the following table.
      - met
    * - Discharge at 0.7 V, evaluate to arrival, slow process (``discharge_budget``)
      - at most 23 ns
-     - 25.29 ns (ss, 1.08 V, -20 C)
+     - 26.30 ns (ss, 1.08 V, 85 C)
      - extracted
      - ``discharge``
      - open
@@ -495,12 +495,16 @@ The project's own rows are given in the following table.
      - ``tie``
      - met
 
-The energy and the arrival lead are traded through the node charge and the
-threshold device's area, and the three attempts on the drawn design of
-design notes 7.12 show that the 3 pJ row is not met on the extracted view
-without losing the lead that the 3 mV decision needs. The decision offset
-is set by the branch's mismatch, and the stop switch in series with the
-discharge path is its largest part at the slow corner (design review R16).
+The front end stops its discharge through the cascode's gate, with no
+switch in series with the pixel device. With the series switch of the
+first drawn design the offset sigmas were 8.81 and 8.02 mV at typical and
+9.97 and 9.56 mV at slow, the lead 4.905 ps per mV and the extracted
+energy 3.63 pJ (clean clone of commit 18e1c61). The decision offset is set
+by the branch's mismatch, whose largest terms are now the pixel segments
+and the cascode (design notes 12.4), and the branch is still above its
+3.7 mV budget, so the resize of the revised front end stays open. Its gate
+on the cascode adds to the extracted energy, and the energy and the lead
+are traded through the node charge (design notes 7.12 and 12.2).
 
 5 Noise
 =======
@@ -522,17 +526,17 @@ the following table (``make input``, extracted front end).
      - Slow
      - Fast
    * - Discharge current at 1.2 V, node at 0.9 V
-     - 9.98 uA
-     - 9.55 uA
-     - 9.29 uA
+     - 10.5 uA
+     - 10.6 uA
+     - 9.4 uA
    * - Pixel-referred noise at 1.2 V, 1 kHz to 67 MHz
-     - 0.28 mV rms
-     - 0.30 mV rms
-     - 0.30 mV rms
+     - 0.25 mV rms
+     - 0.26 mV rms
+     - 0.29 mV rms
    * - Discharge current at 0.7 V
-     - 2.62 uA
-     - 2.27 uA
-     - 2.78 uA
+     - 2.64 uA
+     - 2.29 uA
+     - 2.79 uA
    * - Pixel-referred noise at 0.7 V, 1 kHz to 26 MHz
      - 0.17 mV rms
      - 0.15 mV rms
@@ -601,7 +605,7 @@ The blocks and their runs are listed in the following table.
    * - flag senses and flag delay
      - the centre cell, with the centre leading and lagging at both mutexes
 
-The front-end fits hold every fitted point within 2 % (0.65 % at typical),
+The front-end fits hold every fitted point within 2 % (0.58 % at typical),
 and the whole characterisation takes 18 transients and about 130
 CPU-seconds at typical. The fitted parameters at typical, extracted, are
 given in the following table (``signoff sim signoff/monarc.toml model
@@ -613,9 +617,9 @@ given in the following table (``signoff sim signoff/monarc.toml model
    * - Parameter
      - Value
    * - t_0, k, V_t, 2 n U_T
-     - 4.218 ns, 10.94 ns, 0.597 V, 0.25 V
+     - 3.786 ns, 16.40 ns, 0.538 V, 0.25 V
    * - t(0.7 V), t(1.2 V)
-     - 17.06 ns, 5.99 ns
+     - 18.07 ns, 6.04 ns
    * - OR path delays by position, replica
      - 267 to 274 ps, 234 ps
    * - OR change with 2 and 8 inputs together
@@ -629,7 +633,7 @@ given in the following table (``signoff sim signoff/monarc.toml model
    * - Flag senses, flag delay
      - both +1, 254 ps
    * - Force to arrival
-     - 1.46 ns
+     - 1.50 ns
 
 The front-end fit is a shape fit over 0.7 to 1.2 V rather than a
 reading of the subthreshold slope. Over this range the pixel device runs in
@@ -662,22 +666,24 @@ flag on a pixel whose nearest competitor beats it by more than 10 mV.
      - ``model``, tt
    * - False flags beyond 10 mV (``model_false_flags``)
      - 0
-     - 0; 191 flags on centres beaten by at most 10 mV (239 on the
+     - 0; 174 flags on centres beaten by at most 10 mV (239 on the
        schematic)
      - ``model``, tt
    * - Largest crossing-time error against the transistors, 0.75 to 1.15 V
        (``model_agreement``)
      - within 10 %
-     - 0.56 % tt, 0.35 % slow, 0.80 % fast
+     - 0.79 % tt, 0.34 % slow, 0.62 % fast
      - ``agreement``
    * - Maxima flagged with the extracted tile's mismatch at slow (stretch)
      - at least 90 %
-     - 50.6 %, mean of 40 samples (stretch, printed only)
+     - 66.0 %, mean of 40 samples (stretch, printed only)
      - ``model_mismatch``, 40 samples
    * - Flags of the 20 tightest maxima and 20 tightest minima (margins 0.013
        to 0.56 mV) on the transistor tile that differ from the model's
      -
-     - 0 of 80 (and 0 that differ from the exact comparison)
+     - 0 of 80 (and 0 that differ from the exact comparison), with the
+       series stop switch and again with the stop through the cascode's
+       gate
      - ``make replay``, extracted, tt
 
 A planted fault that takes ``flag_max`` from the maximum arbiter's other
@@ -689,9 +695,9 @@ wiring whatever its schematic says, so the fault is planted on the
 schematic view.
 
 The OR replica's lead (about 35 ps at typical) flags a centre beaten by up
-to about 7 mV at 1.2 V as a maximum, which the specification allows. Of
-the 15,876 interior pixels, the flag equals the exact comparison at 98.92 %
-(``flag_max``) and 99.87 % (``flag_min``) at typical. The mismatch row
+to about 6 mV at 1.2 V as a maximum, which the specification allows. Of
+the 15,876 interior pixels, the flag equals the exact comparison at 99.02 %
+(``flag_max``) and 99.88 % (``flag_min``) at typical. The mismatch row
 takes each sample's branch offsets from one race of its own tile with every
 pixel at 1.2 V, refers them to the pixel through that sample's fitted lead
 at 1.2 V, and applies them at every level, so the offsets are taken at one
@@ -817,21 +823,21 @@ in the following table.
        cases each (extracted and schematic)
    * - Mismatch
      - 9 mV smallest difference resolved (section II)
-     - decision offset sigma 8.81 mV (maximum) and 8.02 mV (minimum) at
-       typical, 9.97 and 9.56 mV at slow (extracted, 40 samples each)
+     - decision offset sigma 5.37 mV (maximum) and 5.65 mV (minimum) at
+       typical, 5.76 and 6.27 mV at slow (extracted, 40 samples each)
    * - Time per operation
      - about 215 ns (section II)
-     - both flags valid within 27.2 ns at the worst point (extracted)
+     - both flags valid within 28.2 ns at the worst point (extracted)
    * - Energy
      - 20 pW per cell at 30 fps (abstract), 0.67 pJ per operation, a
        pessimistic estimate from simulation and cell data
-     - 3.63 pJ per evaluation of the whole tile at typical, all pixels at
-       1.2 V (extracted), 2.84 pJ on the schematic with its wire loads
+     - 3.89 pJ per evaluation of the whole tile at typical, all pixels at
+       1.2 V (extracted), 2.89 pJ on the schematic with its wire loads
    * - Hit rates, typical
      - 99.31 % (maxima) and 97.17 % (minima) of all 16,384 pixels of a
        128x128 natural image agree with the exact extraction, with 1146 of
        1243 maxima and 774 of 1238 minima detected (section III)
-     - 185 of 185 maxima and 173 of 173 minima of the 126x126 interior of the test image flagged (100 %), no false flag beyond 10 mV; 98.92 % and 99.87 % of pixels agree (model fitted on the extracted tile)
+     - 185 of 185 maxima and 173 of 173 minima of the 126x126 interior of the test image flagged (100 %), no false flag beyond 10 mV; 99.02 % and 99.88 % of pixels agree (model fitted on the extracted tile)
    * - Hit rates at the slow corner
      - 96.26 % of pixels agree for maxima, 903 of 1243 maxima detected
        (section III)
@@ -840,7 +846,7 @@ in the following table.
    * - Hit rates with mismatch
      - 90.81 % of pixels agree, 537 of 1243 maxima detected, 16 Monte Carlo
        runs at typical (section III)
-     - 50.6 % of true maxima flagged, mean of 40 samples of the extracted tile's mismatch at slow (model); the decision offset sigma is 8 to 10 mV
+     - 66.0 % of true maxima flagged, mean of 40 samples of the extracted tile's mismatch at slow (model); the decision offset sigma is 5.4 to 6.3 mV
 
 The published hit percentages count every pixel whose output equals the
 exact extraction, so most of a percentage is made of correctly quiet
@@ -863,7 +869,7 @@ tt,slow,fast``).
 .. image:: discharge_time.png
 
 The decision offsets of the 40 mismatch samples at typical and at slow are
-shown below as flip points less 1.2 V (extracted, ``offset`` bench of the ``signoff run`` of commit 18e1c61 on a clean clone). The
+shown below as flip points less 1.2 V (extracted, ``offset`` bench of the ``signoff run`` of commit d685003 on a clean clone). The
 samples whose flip lies beyond 25 mV give no figure and are not drawn.
 
 .. image:: offset_histogram.png

@@ -1372,7 +1372,10 @@ comparison (``signoff sim signoff/monarc.toml replay --corner tt``, 1,173
 CPU-seconds of races and about 130 of characterisation, 6 minutes 41
 seconds on four cores). The OR replica's lead of about 35 ps favours the
 centre by about 7 mV at 1.2 V, and the AND replica's lag of about 15 ps
-by about 3 mV, so both tight cases resolve toward the centre.
+by about 3 mV, so both tight cases resolve toward the centre. On the
+revised front end of section 12 the same run again gave no flag that
+differed from the model's or from the exact comparison (commit d685003,
+1,230 CPU-seconds of races).
 
 12 Front end without a series stop
 ==================================
@@ -1524,7 +1527,10 @@ the same fixture, against the branch budget of 3.7 mV.
    mV on the schematic (``signoff sim signoff/monarc.toml lead --corner tt
    --schematic``), lift 44.5 mV, discharge 22.49 to 22.79 ns, energy
    2.892 pJ on the schematic with its wire loads (``signoff sim
-   signoff/schematic.toml energy --corner tt``).
+   signoff/schematic.toml energy --corner tt``). Drawn and extracted
+   (commit e77b1d4): lead 5.54 ps per mV, lift 47.8 mV, line difference
+   0.063 mV and 3.89 pJ (``signoff sim signoff/monarc.toml lead`` and
+   ``energy``, typical).
 5. Attempt 4 with the cascode at 2.1 um by 1.15 um and a 6.7 um node
    capacitor: 5.06 mV at typical, within sampling error of attempt 4.
 6. Attempt 4 with the cascode at 3 um by 1.6 um and a 6.5 um node
@@ -1663,3 +1669,22 @@ largest at slow. The detectors' part does not fall, as expected, and stays
 within about 2 mV of which most is the correlation of note 12.1 rather
 than their own mismatch. The run took 1,851 CPU-seconds at typical and
 2,191 at slow.
+
+12.5 Offset rows of the revised design
+--------------------------------------
+
+The clean-clone ``signoff run`` of commit d685003 gave the ``offset`` rows
+5.37 mV (maximum) and 5.65 mV (minimum) at typical and 5.76 and 6.27 mV at
+slow, every one of the 80 samples with a figure, against 5 mV and against
+8.81, 8.02, 9.97 and 9.56 mV with the series switch. The split of note
+12.4 had put the decision at 4.36, 4.17, 4.77 and 4.58 mV. The two runs
+draw their mismatch independently, because their decks differ, and each
+40-sample sigma carries about 11 % of sampling error, so they lie about
+two sampling errors apart; the offset bench also adds the centre's own
+arbiter offset (about 0.3 mV). The rows stay open. The branch is the
+bound: at 4.0 to 4.3 mV it is above the plan's 3.7 mV, and the pixel
+segments, the cascode and the threshold stage are the terms that its
+resize must take down. The same run met the lead (5.545 ps per mV), the
+release lift (47.8 mV), ``valid_time`` (28.15 ns at ss, 1.08 V, 85 C), the
+model rows and every row met before, and gave 3.89 pJ on the extracted
+energy row and 66.0 % on the mismatch stretch row.

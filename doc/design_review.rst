@@ -259,7 +259,10 @@ resize of the revised front end that is not built yet, and stands in
        after (design notes 12.1 and 12.4): the decision's sigma fell from
        7.95 and 7.86 mV to 4.36 and 4.17 mV at typical and from 11.46 and
        11.78 mV to 4.77 and 4.58 mV at slow; the ``offset`` rows of the
-       ``signoff run`` of commit 5263d30 give @@OFFSETS@@.
+       ``signoff run`` of commit d685003 give 5.37 and 5.65 mV at typical
+       and 5.76 and 6.27 mV at slow, still above the 5 mV rows (the
+       40-sample figures of the two runs lie about two sampling errors
+       apart).
    * - R17
      - Without the stop switch the threshold stage, first buffer, cascode,
        other buffers and capacitors still take the whole 2.5 mV branch
@@ -316,7 +319,8 @@ resize of the revised front end that is not built yet, and stands in
      - The datasheet states the DC input current of a front end at 0.7 and
        1.2 V at every corner.
      - ``make input`` (``benches/input.sp``, one extracted front end on an
-       ideal source, operating point with ``ctrl`` low): 0.25 and 4.4 nA
-       at 0.7 and 1.2 V at typical, 0.04 and 0.82 nA at slow, 1.44 and
-       23.9 nA at fast, quoted in the datasheet section 3.2 with the
-       charge of one release.
+       ideal source, operating point with ``ctrl`` low): 0.25 and 4.5 nA
+       at 0.7 and 1.2 V at typical, 0.05 and 0.83 nA at slow, 1.44 and
+       23.9 nA at fast on the revised front end (0.04 and 0.82 nA at slow
+       before), quoted in the datasheet section 3.2 with the charge of one
+       release.

@@ -49,7 +49,7 @@ Each front end carries 0.49 pF of cap_cmim on its pixel input, so a pixel
 line with nine front ends holds about 5.4 pF and a 20 kohm driver settles
 with a time constant near 120 ns. The capacitance holds the lift of a line at
 release, when the pixel devices give back part of their channel charge, to
-about 45 mV at 1.2 V. A line at the array border with fewer front ends is
+about 48 mV at 1.2 V. A line at the array border with fewer front ends is
 lifted differently at release, so it must be made up with dummy front ends.
 
 When all nine pixels are equal, neither flag rises, at every corner and at
@@ -62,7 +62,7 @@ the flags of a flat neighbourhood had depended on the corner.
 ## 3 Results
 
 The figures below come from the `signoff run` of each configuration in
-`make test` on a clean clone of commit 18e1c61, with the kit's models. In
+`make test` on a clean clone of commit d685003, with the kit's models. In
 `signoff/monarc.toml` every front end and the whole centre cell (front end,
 detectors and mutexes) are their extracted layouts, capacitance only, and
 the control block and the tile's wiring between cells are schematics with
@@ -72,10 +72,19 @@ schematic. `signoff/schematic.toml` runs them on the schematic, where the
 drawn cells take their estimated wire loads again from `build/wired`
 (design notes 7.19), and `signoff/monarc.toml` also judges the energy row
 on the extracted view, which is stricter. A row that is not met is listed
-in `signoff/pending` with its figure. The offset rows give no figure at
-slow, because 7 of its 40 samples flip beyond 25 mV; the sigmas in the
+in `signoff/pending` with its figure. The sigmas of the offset rows in the
 table are the standard deviations of the flips that the bench logs of the
 same run give.
+
+The front end stops its discharge through the cascode's gate: a
+transmission gate passes `evaluate` to that gate until the branch fires,
+and a pull-down of the branch's own then takes it low, so no
+minimum-length switch lies in series with the pixel device. The design
+with the series stop switch gave offset sigmas of 8.81 and 8.02 mV at
+typical and 9.97 and 9.56 mV at slow, a lead of 4.905 ps per mV and
+3.63 pJ (clean-clone run of commit 18e1c61). `make mismatch-split` splits
+the decision's mismatch by block and the branch's by device group on the
+extracted tile (design notes 12.1 and 12.4).
 
 The figures of the specification's rows are given in the following table.
 
@@ -87,19 +96,19 @@ The figures of the specification's rows are given in the following table.
 | Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 12, also on the schematic | extracted, schematic with wire loads | tt | `resolution` | met |
 | Wrong flags, 10 mV step at 1.2 V (`step_high`) | 0 | 0 | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
 | Wrong flags, 5 mV step at 0.7 V (`step_low`) | 0 | 0 | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
-| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 8.81 mV tt (40 of 40 samples, mean -1.0 mV), 9.97 mV slow (33 of 40) | extracted | tt, slow | `offset` | open |
-| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 8.02 mV tt (40 of 40 samples, mean -10.2 mV), 9.56 mV slow (33 of 40, mean -12.1 mV) | extracted | tt, slow | `offset` | open |
-| Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 27.2 ns (ss, 1.08 V, 85 C) | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
-| Energy per evaluation (`energy`) | 3 pJ | 3.63 pJ (all pixels at 1.2 V) | extracted | tt | `energy` | open |
-| The same on the schematic | 3 pJ | 2.84 pJ (all pixels at 1.2 V) | schematic with wire loads | tt | `energy` | met |
+| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 5.37 mV tt (40 of 40 samples, mean -0.6 mV), 5.76 mV slow (40 of 40, mean -1.2 mV) | extracted | tt, slow | `offset` | open |
+| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 5.65 mV tt (40 of 40 samples, mean -7.1 mV), 6.27 mV slow (40 of 40, mean -9.4 mV) | extracted | tt, slow | `offset` | open |
+| Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 28.2 ns (ss, 1.08 V, 85 C) | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
+| Energy per evaluation (`energy`) | 3 pJ | 3.89 pJ (all pixels at 1.2 V) | extracted | tt | `energy` | open |
+| The same on the schematic | 3 pJ | 2.89 pJ (all pixels at 1.2 V) | schematic with wire loads | tt | `energy` | met |
 | Test-mode steps passed (`test_steps`) | 18 | 18 | extracted | tt, slow, fast | `testmode` | met |
 | Pass pin after start (`test_time`) | 2000 ns | 1258.1 ns | extracted | tt, slow, fast | `testmode` | met |
 | True maxima of the test image flagged (`model_max_hits`) | 97 % | 100 % (185 of 185) | model fitted on the extracted tile | tt | `model` | met |
 | True minima flagged (`model_min_hits`) | 95 % | 100 % (173 of 173) | model fitted on the extracted tile | tt | `model` | met |
 | False flags beyond a 10 mV margin (`model_false_flags`) | 0 | 0 | model fitted on the extracted tile | tt | `model` | met |
 | The three model rows on the schematic | as above | 100 %, 100 %, 0 | model fitted on the schematic with wire loads | tt | `model` | met |
-| Maxima flagged with the extracted tile's mismatch (`model_mismatch_max_hits`, stretch) | 90 % | 50.6 % (mean of 40 samples) | model with each sample's offsets | slow, 40 samples | `model_mismatch` | printed only |
-| Model crossing time against the transistors (`model_agreement`) | 10 % | 0.56 % tt, 0.35 % slow, 0.80 % fast | model, extracted front end | tt, slow, fast | `agreement` | met |
+| Maxima flagged with the extracted tile's mismatch (`model_mismatch_max_hits`, stretch) | 90 % | 66.0 % (mean of 40 samples) | model with each sample's offsets | slow, 40 samples | `model_mismatch` | printed only |
+| Model crossing time against the transistors (`model_agreement`) | 10 % | 0.79 % tt, 0.34 % slow, 0.62 % fast | model, extracted front end | tt, slow, fast | `agreement` | met |
 | Sequencer bench failures (`logic_bench`) | 0 | 0 | RTL around the model | | `logic` | met |
 | Sequencer outputs unknown after reset (`logic_reset`) | 0 | 0 | RTL | | `logic` | met |
 | Routing and antenna violations (`flow_violations`) | 0 | 0 | routed sequencer | | `flow` | met |
@@ -109,17 +118,17 @@ The project's own rows are given in the following table.
 
 | Row | Limit | Figure | View | Corners | Bench | Status |
 |---|---|---|---|---|---|---|
-| Arrival lead per mV at 1.2 V (`lead_high`) | 5 ps/mV | 4.905 ps/mV (tt); 6.43 slow, 3.51 fast (printed only) | extracted | tt | `lead` | open |
-| Release lift of a 1.2 V line (`release_lift`) | 50 mV | 44.3 mV | extracted | tt | `lead` | met |
-| Movement difference of two lines 3 mV apart (`line_difference`) | 0.3 mV | 0.004 mV | extracted | tt | `lead` | met |
-| OR and AND tree spread | 5 ps | 29.7 and 19.5 ps | extracted | tt | `skew` | open |
+| Arrival lead per mV at 1.2 V (`lead_high`) | 5 ps/mV | 5.545 ps/mV (tt); 6.68 slow, 4.17 fast (printed only) | extracted | tt | `lead` | met |
+| Release lift of a 1.2 V line (`release_lift`) | 50 mV | 47.8 mV | extracted | tt | `lead` | met |
+| Movement difference of two lines 3 mV apart (`line_difference`) | 0.3 mV | 0.062 mV | extracted | tt | `lead` | met |
+| OR and AND tree spread | 5 ps | 29.7 and 19.6 ps | extracted | tt | `skew` | open |
 | OR and AND replica bias | 10 ps | 29.2 and 12.8 ps | extracted | tt | `skew` | open |
-| OR replica bias less spread | 2 ps tt, 0 elsewhere | -0.53 ps tt, -0.25 ps slow, +0.69 ps fast | extracted | tt, slow, fast | `skew` | open |
-| AND replica bias less spread | 2 ps tt, 0 elsewhere | -6.7 ps tt, +0.28 ps slow, -9.3 ps fast | extracted | tt, slow, fast | `skew` | open |
-| Arbiter input edge mismatch | 2 ps | 2.73 (OR) and 0.73 ps (AND) | extracted | tt | `skew` | OR open |
+| OR replica bias less spread | 2 ps tt, 0 elsewhere | -0.52 ps tt, -0.25 ps slow, +0.69 ps fast | extracted | tt, slow, fast | `skew` | open |
+| AND replica bias less spread | 2 ps tt, 0 elsewhere | -6.8 ps tt, +0.28 ps slow, -9.3 ps fast | extracted | tt, slow, fast | `skew` | open |
+| Arbiter input edge mismatch | 2 ps | 2.71 (OR) and 0.72 ps (AND) | extracted | tt | `skew` | OR open |
 | Wrong flags with a 0.5 V centre step one setup time before release (`pixel_setup`) | 0 | 0 | extracted | tt, slow, fast | `setup` | met |
 | Pixel line error at release after one setup time, 1.1 us (`pixel_settling`) | 0.1 mV | 0.05 mV slow | extracted | tt, slow, fast | `setup` | met |
-| Discharge at 0.7 V, evaluate to arrival (`discharge_budget`) | 23 ns | 25.29 ns (ss, 1.08 V, -20 C), 24.46 to 25.29 ns at the four points | extracted | slow x 1.08/1.32 V x -20/85 C | `discharge` | open |
+| Discharge at 0.7 V, evaluate to arrival (`discharge_budget`) | 23 ns | 26.30 ns (ss, 1.08 V, 85 C), 25.62 to 26.30 ns at the four points | extracted | slow x 1.08/1.32 V x -20/85 C | `discharge` | open |
 | Wrong flags, 5 mV at 0.7 V with a border line made up to nine front ends (`border_line`) | 0 | 0 | extracted | tt, slow, fast | `border` | met |
 | Unresolved flags with all nine pixels equal (`tie_resolved`) | 0 | 0 | extracted | tt, slow, fast | `tie` | met |
 | Latest flag settling with all nine pixels equal (`tie_time`) | 30 ns | 0 ns (no flag leaves its low level) | extracted | tt, slow, fast | `tie` | met |
@@ -143,14 +152,18 @@ The OR tree's replica must lead by more than the tree's spread, and the AND
 tree's replica must trail by less than the lead of a 3 mV step at 1.2 V, so
 the AND margin is left negative to hold the 3 mV decision. The energy and
 the lead are traded through the node charge and the threshold device's
-area, and three attempts on the drawn design (design notes 7.12) show that
-the 3 pJ row cannot be met without losing the 3 mV decision. The front-end
-redesign, its attempts, the layout and the crossed-corner runs are recorded
-in `doc/design_notes.rst` sections 7 to 9. At the crossings of supply,
-temperature and passives against the process (`make crossed`, extracted
-view, design notes section 9) the flags, `valid_time` (at most 27.2 ns) and
-the test mode hold; the skew margins and the discharge budget are missed
-there as at the locked corners, and are listed in `signoff/pending`.
+area, and three attempts on the design with the series switch (design
+notes 7.12) showed that the 3 pJ row could not be met without losing the
+3 mV decision. The revised front end's gate on the cascode adds to the
+extracted energy, and its resize against the split of design notes 12.4
+is still open. The front-end redesigns, their attempts, the layout and the
+crossed-corner runs are recorded in `doc/design_notes.rst` sections 7 to 9
+and 12. At the crossings of supply, temperature and passives against the
+process (`make crossed`, extracted view, design notes section 9, run on
+the design with the series switch) the flags, `valid_time` (at most
+27.2 ns) and the test mode held; the skew margins and the discharge budget
+were missed there as at the locked corners, and are listed in
+`signoff/pending`.
 
 ## 4 Layout
 
@@ -228,20 +241,22 @@ design notes and the design review. The generated decks
 
 `make test` runs every configuration in `signoff/` at once: the main one
 on every core and the short ones one after another beside it on two. On a
-clean clone of commit 18e1c61, on this machine's eight cores, `time make
-test` gave 3110 s of wall time, 20,090 s user and 145 s system. Two other
-single-threaded simulations shared the machine for most of that run, so
-the figures are somewhat high. That is 20,235 CPU-seconds against the
-budget of 14,000 (10,000 for the transistor rows and 4,000 for the model,
-agreement, model mismatch, replay and flow benches and their faults), so
-the run would take about 2.8 hours on a two-core machine, past CI's two
-hours; no two-core run has been made. The model's benches and the flow
-took about 3,100 of them (`model_mismatch` 2,456, the `model` bench and
-its fault on both views about 340, `agreement` 52, `flow` about 230). The
-miss and each bench's share are in `signoff/pending` and design notes
+clean clone of commit d685003, on this machine's eight cores, `time make
+test` gave 3257 s of wall time, 22,942 s user and 166 s system, while
+`make replay` (about 1,300 CPU-seconds on four cores) and `make input`
+shared the machine for the first 20 minutes, so the figures are somewhat
+high. That is 23,108 CPU-seconds against the budget of 14,000 (10,000 for
+the transistor rows and 4,000 for the model, agreement, model mismatch,
+replay and flow benches and their faults), so the run would take about
+3.2 hours on a two-core machine, past CI's two hours; no two-core run has
+been made. The model's benches and the flow took about 3,650 of them
+(`model_mismatch` 2,933, the `model` bench and its fault on both views
+about 410, `agreement` 70, `flow` about 230). The clean clone of commit
+18e1c61, with the series stop switch, took 20,235 CPU-seconds and 3,110 s.
+The miss and each bench's share are in `signoff/pending` and design notes
 section 10. `make demo` took 107 s of one core (106.6 s user, 0.6 s
-system). `make replay` is not part of `make test`; it took 6 minutes 41
-seconds on four cores, about 1,300 CPU-seconds.
+system) before the revision. `make replay` is not part of `make test`; it
+took about 1,230 CPU-seconds of races.
 
 ## 6 Files
 
