@@ -1555,8 +1555,9 @@ operating point failed at ss, 1.08 V, -20 C with the centre at 0.700 V
 (gmin and source stepping failed, then "timestep too small" in the
 transient operating point), although the 0.710 V case of the same run
 converged. A line fixture of the schematic front end failed its operating
-point at that corner too. Cause: ngspice's homotopy does not close on the
-revised front end at that corner; no node is left floating. Fix:
+point at that corner too. Cause: ngspice's gmin and source stepping did not
+close on the revised front end at that corner; which node holds them back
+was not found. Fix:
 ``rshunt=1e12`` in the configuration's options, which puts 1 pA per volt
 on every node, a thousandth of the pixel input's smallest gate current
 there (0.04 nA). With it, the failing point converged at 27.68 ns and the
