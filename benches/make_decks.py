@@ -48,6 +48,16 @@ DESCRIPTIONS = {
 ORTHOGONAL = [1, 3, 5, 7]
 DIAGONAL = [2, 4, 6, 8]
 
+# Inputs with the slowest and the fastest single-input path through each
+# tree, and the two slowest and two fastest of the OR tree (skew bench,
+# extracted detectors, typical)
+OR_SLOWEST = [2]
+OR_FASTEST = [7]
+OR_SLOWEST_PAIR = [2, 1]
+OR_FASTEST_PAIR = [7, 8]
+AND_SLOWEST = [2]
+AND_FASTEST = [8]
+
 
 # ----------------------------------------------------------------------------
 # Patterns
@@ -106,6 +116,22 @@ def resolution_patterns(levels):
             for position in DIAGONAL:
                 pixels[position] = diagonal
             patterns.append(pixels)
+    return patterns
+
+
+def competitor_patterns(low, middle, high):
+    """The centre beaten by one or two neighbours while the rest lie beyond it.
+
+    For flag_max the competitors sit at high and the other neighbours at low,
+    on the slowest and the fastest OR inputs, alone and in pairs. For flag_min
+    one competitor sits at low and the rest at high, on the slowest and the
+    fastest AND input. The centre is at middle, so neither flag is right.
+    """
+    patterns = []
+    for competitors, near, far in ((OR_SLOWEST, high, low), (OR_FASTEST, high, low),
+                                   (OR_SLOWEST_PAIR, high, low), (OR_FASTEST_PAIR, high, low),
+                                   (AND_SLOWEST, low, high), (AND_FASTEST, low, high)):
+        patterns.append([middle] + [near if position in competitors else far for position in range(1, 9)])
     return patterns
 
 
@@ -285,16 +311,18 @@ def main(argv=None):
     out = Path(args.out)
     write_deck("function bench", [("wrong", function_patterns())], out / "function.sp",
                STEP_NS, "array", ramp_first=True)
-    resolution = [("wrong_high", resolution_patterns([1.194, 1.197, 1.200])),
-                  ("wrong_low", resolution_patterns([0.700, 0.702, 0.705]))]
+    resolution = [("wrong_high", resolution_patterns([1.194, 1.197, 1.200])
+                   + competitor_patterns(1.194, 1.197, 1.200)),
+                  ("wrong_low", resolution_patterns([0.700, 0.702, 0.705])
+                   + competitor_patterns(0.700, 0.702, 0.705))]
     write_deck("resolution bench", resolution, out / "resolution.sp", STEP_NS, "race")
     write_deck("resolution bench", resolution, out / "resolution_schematic.sp", STEP_NS, "array",
                schematic=True)
     write_deck("demo bench", [("wrong", demo_patterns())], out / "demo.sp", STEP_NS, "array",
                schematic=True, levels=True)
     write_deck("step bench",
-               [("wrong_high", step_patterns(1.200, 1.190)),
-                ("wrong_low", step_patterns(0.705, 0.700))],
+               [("wrong_high", step_patterns(1.200, 1.190) + competitor_patterns(1.180, 1.190, 1.200)),
+                ("wrong_low", step_patterns(0.705, 0.700) + competitor_patterns(0.700, 0.705, 0.710))],
                out / "step.sp", STEP_NS, "race")
     return 0
 

@@ -13,7 +13,7 @@ floating stack nodes and is not measured.
 
 import itertools
 
-PERIOD_PS = 3000
+PERIOD_PS = 4500
 CENTRE_PS = 100
 EARLY_PS = 400
 LATE_PS = 800

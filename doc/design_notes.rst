@@ -1689,3 +1689,124 @@ resize must take down. The same run met the lead (5.545 ps per mV), the
 release lift (47.8 mV), ``valid_time`` (28.15 ns at ss, 1.08 V, 85 C), the
 model rows and every row met before, and gave 3.89 pJ on the extracted
 energy row and 66.0 % on the mismatch stretch row.
+
+13 A centre beaten by one neighbour
+===================================
+
+13.1 The replica beyond the spread
+----------------------------------
+
+The ``resolution`` and ``step`` decks now hold, at each level set, the
+centre between one or two neighbours beyond it and the rest of the
+neighbourhood behind it: for ``flag_max`` one neighbour above the centre on
+the slowest and on the fastest OR input and the two slowest and two
+fastest OR inputs together, the other neighbours below it; for
+``flag_min`` one neighbour below the centre on the slowest and on the
+fastest AND input, the rest above it. The inputs are those of the
+``skew`` bench's single-input paths on the extracted detectors at typical
+(OR 2 and 7, pairs 2 and 1 and 7 and 8; AND 2 and 8). The levels are
+1.194, 1.197 and 1.200 V and 0.700, 0.702 and 0.705 V in the resolution
+decks, and 1.180, 1.190 and 1.200 V and 0.700, 0.705 and 0.710 V in the
+step deck.
+
+On the detectors of note 7.14 (OR replica foot 3 um and head 1.4 um
+against 1 um and 1.2 um in the tree, AND replica tied devices 0.75 um
+against 1 um) those patterns failed. ``signoff sim signoff/monarc.toml
+resolution --corner tt`` (extracted) gave ``wrong_high`` 2: with 1.200 V
+on input 2 or on input 7, the centre at 1.197 V and the rest at 1.194 V,
+``centre_first`` came 5.1 and 6.1 ps before ``first``. The same patterns
+with two competitors were decided right by 0.2 ps. On the schematic with
+its wire loads (``signoff/schematic.toml``) ``wrong_high`` was 4: the
+same two by 4.1 ps, and the lone lower neighbour on AND input 2 or 8,
+where ``centre_last`` came 8.9 and 8.3 ps after ``last``. The ``step``
+deck at tt, 1.08 V failed the 10 mV lone competitor at both temperatures
+by 16 to 20 ps. Slow and fast were not run on that design.
+
+Each replica had been set to beat every path through its tree, eight
+inputs together included, as plan section 2 and review R2 ask. A near tie
+is decided by the arrival difference against the tree's delay for the
+pattern at hand. That delay is longest for a lone competitor whose
+neighbours arrive while the tree is still switching, and shortest for
+several competitors together. At typical the two differ by 25 to 30 ps
+through the OR tree and 14 to 20 ps through the AND tree, more than the
+13 to 17 ps that 3 mV is worth at 1.2 V. A bias beyond the whole spread
+therefore flags a centre that one neighbour beats by 3 mV. This shows the
+plan wrong. The replica must lie inside the spread, between the fastest
+path that a winning centre meets and the slowest that a losing centre
+meets, each against the lead of the step in question. A tie of all nine
+then raises neither flag. The ``skew`` bench's rows keep the plan's rule
+(bias at least 2 ps above the spread) and are listed as missed.
+
+13.2 Attempts on the trees
+--------------------------
+
+The trees were revised in a scratch harness of both detectors and both
+mutexes, each arrival driven by a copy of the front end's last two
+inverters with 18 fF of wire (5 fF on the schematic view), run at the
+corner named. Each pattern of the resolution and step decks was mapped to
+arrival times through a fixed lead: 4.5 ps per mV at typical, and for the
+10 mV patterns 3.4 ps per mV at ff, 4.8 at tt and 6.7 at ss, the least of
+each process in the ``lead`` bench's twelve points. Each pattern started
+from the operating point, as in the benches. For each flag the harness
+gives the least margin among the patterns where the flag must stay low
+and among those where it must rise. Their mean is the margin left once
+the replica sits in the middle, called the balanced margin below, and
+half their difference is the shift of the replica that puts it there.
+The harness is not kept.
+
+1. The drawn trees, the OR replica's foot cut to 2.4 or 2.5 um: a
+   balanced margin of 5.3 ps at typical on both views for the OR tree.
+   At ff, 1.08 V the 10 mV lone competitor was lost by 1.5 to 3.5 ps
+   with the same replica, because the other seven arrive 70 to 100 ps
+   later, while the head-limited NAND2 is still rising, and hold it back
+   (a lone input with the rest 100 ps behind came 15 ps later than with
+   the rest 400 ps behind). The exact copy of the AND path needed a
+   replica 2.6 ps faster on the schematic and 16.4 ps slower extracted.
+   The early inputs connect stack nodes to the wait node, which droops by
+   the charge those nodes take. The replica's tied inputs never do that,
+   and the schematic puts 2 fF on each of the eighteen stack nodes where
+   the layout has 0.36 fF.
+2. Trees without feet or heads, NOR4 inputs 2 to 3 um: several inputs
+   together came 27 to 38 ps early against a lone one, and the OR tree's
+   two views needed replicas 10 ps apart.
+3. 56 OR sizings drawn at random (inputs 1 to 2.5 um, feet 0.8 to 3 um
+   and 0.13 to 0.5 um long or none, heads or none, NAND2 and buffer
+   sizes), schematic view, AND tree fixed: the balanced margin at typical
+   stayed between 5.2 and 6.1 ps in every one, because the lone
+   competitor and four competitors together 3 mV ahead of the centre
+   differ by about 16 ps through any of them. The sizings differed in how
+   far the 10 mV patterns at ff and tt, 1.08 V moved the replica's ideal
+   place.
+4. The design as it stands. OR tree: inputs 2.5 um over a 1.5 um foot,
+   NAND2 2 um under a 2 um head, pull-up legs 0.3 um, buffers 0.8 um and
+   2 um. OR replica: foot 4.5 um and head 1.55 um. AND tree: legs 3 um,
+   NOR2 2 um, buffers as the OR tree's. AND replica: tied devices 2 um.
+   The wide legs make the stack's own capacitance outweigh the stack
+   nodes' estimate, and the two views then lie within 2.2 ps of each
+   other once each is taken at its own lead (4.3 ps per mV on the
+   schematic, 5.5 extracted). Balanced margins: OR 5.3 and 6.2 ps, AND
+   5.9 and 7.4 ps.
+
+The plan's spread budget of 5 ps was not reached by any of them.
+
+A second evaluation 10 ns after a full one finds the AND tree's floating
+stack nodes about 0.2 V below ground and its NOR2's series nodes about
+0.16 V above VDD, where the operating point leaves them at 0.01 to
+0.08 V and 1.16 V. In the harness that moved the AND tree's balance by
+7 ps extracted and 11 ps on the schematic, the tree being faster in the
+second evaluation. The benches start every race from the operating point
+as plan section 4 asks, and the ``function`` bench's consecutive
+evaluations keep their 20 mV margins. No bench yet holds a 3 mV pattern
+after a previous evaluation, and the effect is not closed.
+
+13.3 The revised trees in the tile
+----------------------------------
+
+The revised OR tree's quiet nodes take 2.4 ns to recover after every
+input falls at slow (1.5 ns at typical), against 1.3 ns before, because
+the pull-down drains are wider and the legs narrower. The tile precharges
+for at least 10 ns, but the ``skew`` stimulus left 1.5 ns, in which the
+OR outputs did not return low between events at slow and the bench
+gave no value. The ``skew``
+events are now 4.5 ns apart and the model's characterisation events
+4.7 ns apart, which leaves 3 ns.

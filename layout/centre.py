@@ -767,7 +767,8 @@ def first_arrival(library, kit):
         return four_input(devices, group, "xmp_leg", "xmn_pull", "xmn_foot")
 
     def nand2(name):
-        stack, parallel = two_input(devices, name, "xmn", "xmp", "xmp")
+        head = "xmp" if f"xmp_head_{name}" in devices else None
+        stack, parallel = two_input(devices, name, "xmn", "xmp", head)
         return parallel, stack
 
     plan = [nor4("14"), buffers(devices, "tree"), nand2("tree"), nor4("58"),

@@ -48,11 +48,11 @@ FORCE_STOP = 6.0
 # ----------------------------------------------------------------------------
 # Each event leads with one group of neighbours and trails with another, so
 # that one event times both trees, and drops every input at FALL_PS, which
-# leaves the trees 1.5 ns to reset as in the skew bench. The centre rises
+# leaves the trees 3 ns to reset as in the skew bench. The centre rises
 # first in every event but the last, where it comes after the neighbours so
 # that both flags are also timed from the other grant.
 
-PERIOD_PS = 3200
+PERIOD_PS = 4700
 CENTRE_PS = 100
 EARLY_PS = 300
 MIDDLE_PS = 650
