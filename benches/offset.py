@@ -32,7 +32,7 @@ REFERENCE = 1.200           # V, neighbours and first run
 
 RAMP = 10.0                 # supplies of the precharge run
 PRECHARGE = 40.0            # end of the precharge run, ctrl low throughout
-PRECHARGE_MAX_STEP = 5.0
+PRECHARGE_MAX_STEP = 0.5    # a 5 ns cap stopped a slow sample's ramp with "timestep too small"
 RELEASE = 0.5               # ctrl rise after the operating point
 EDGE = 0.1
 EVALUATE = 20.0             # ctrl high
