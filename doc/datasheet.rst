@@ -192,9 +192,9 @@ so a higher impedance needs both a longer setup time and its own run of the
 When all nine pixels are equal, neither flag rises, at every corner and at
 0.7, 0.95 and 1.2 V (``tie`` bench of ``signoff run``, extracted), so a
 flat neighbourhood is flagged neither a maximum nor a minimum. Both mutexes
-resolve within the 30 ns to a logic level. The outcome is set by the
-replica biases against the trees' delays with eight inputs switching
-together. With mismatch the branches' offsets decide a flat neighbourhood,
+resolve within the 30 ns to a logic level. Each replica lies inside its
+tree's spread, behind the OR tree and ahead of the AND tree with all eight
+inputs together, so a tie goes to the neighbours. With mismatch the branches' offsets decide a flat neighbourhood,
 so it can then raise either flag.
 
 3.4 Test mode
@@ -250,7 +250,7 @@ and holds ``test`` and ``tile_force`` low.
 =============
 
 The figures come from the ``signoff run`` of each configuration in
-``make test`` on a clean clone of commit d685003, with the kit's models.
+``make test`` on a clean clone of commit 9cd919b, with the kit's models.
 The view called *extracted* simulates every front end and the whole centre
 cell from their drawn layouts (capacitance only), with the control block
 and the wiring between cells as schematics with estimated loads. The view
@@ -280,13 +280,13 @@ The rows of the specification are given in the following table.
      - met
    * - Wrong flags, centre at 1.194, 1.197, 1.200 V against the other two (``resolution_high``)
      - 0
-     - 0 of 12
+     - 0 of 24
      - extracted; schematic with wire loads
      - ``resolution``, tt
      - met
    * - Wrong flags, centre at 0.700, 0.702, 0.705 V against the other two (``resolution_low``)
      - 0
-     - 0 of 12
+     - 0 of 24
      - extracted; schematic with wire loads
      - ``resolution``, tt
      - met
@@ -304,31 +304,31 @@ The rows of the specification are given in the following table.
      - met
    * - Decision offset sigma, maximum, 1.2 V (``offset_max``)
      - at most 5 mV
-     - 5.37 mV tt, 5.76 mV slow (40 of 40 samples at each)
+     - 5.17 mV tt, 5.69 mV slow (40 of 40 samples at each)
      - extracted
      - ``offset``, tt, slow
      - open
    * - Decision offset sigma, minimum, 1.2 V (``offset_min``)
      - at most 5 mV
-     - 5.65 mV tt, 6.27 mV slow (40 of 40 samples at each)
+     - 5.87 mV tt, 6.56 mV slow (40 of 40 samples at each)
      - extracted
      - ``offset``, tt, slow
      - open
    * - Both flags valid after ``ctrl`` rises, neighbours at 0.705 V (``valid_time``)
      - at most 30 ns
-     - 28.2 ns (ss, 1.08 V, 85 C)
+     - 28.1 ns (ss, 1.08 V, 85 C)
      - extracted
      - ``speed``, 3 corners with crossings
      - met
    * - Energy per evaluation, precharge included (``energy``)
      - at most 3 pJ
-     - 3.89 pJ (all pixels at 1.2 V)
+     - 3.99 pJ (all pixels at 1.2 V)
      - extracted
      - ``energy``, tt
      - open
    * - The same on the schematic
      - at most 3 pJ
-     - 2.89 pJ (all pixels at 1.2 V)
+     - 2.986 pJ (all pixels at 1.2 V)
      - schematic with wire loads
      - ``energy`` of ``signoff/schematic.toml``, tt
      - met
@@ -364,7 +364,7 @@ The rows of the specification are given in the following table.
      - met
    * - Maxima flagged with mismatch at slow (``model_mismatch_max_hits``, stretch)
      - at least 90 %
-     - 66.0 %, mean of 40 samples
+     - 46.7 %, mean of 40 samples
      - model with the extracted tile's offsets
      - ``model_mismatch``, slow, 40 samples
      - printed only
@@ -405,6 +405,40 @@ The rows of the specification are given in the following table.
      - ``flow``
      - met
 
+The ``resolution`` and ``step`` decks hold, beside the patterns that the
+specification names, the centre between one or two neighbours beyond it
+and the rest of the neighbourhood behind it, on the slowest and the
+fastest inputs of each tree. Each deck logs, for every pattern, the
+difference between the two request crossings at each arbiter. The least
+of those margins on the right side are given in the following table, in
+ps at the arbiter (same runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patterns
+     - ``flag_max``
+     - ``flag_min``
+     - View
+   * - 3 mV at 1.2 V, typical
+     - 2.5 ps (centre at 1.200 V, four neighbours at 1.197 V)
+     - 8.1 ps (centre at 1.194 V, four neighbours at 1.197 V)
+     - extracted
+   * - 3 mV at 1.2 V, typical
+     - 5.9 ps (the same pattern)
+     - 5.0 ps (centre at 1.197 V, one neighbour at 1.194 V on input 2,
+       the rest at 1.200 V)
+     - schematic with wire loads
+   * - 10 mV at 1.2 V, every corner and crossing
+     - 2.9 ps (ff, 1.08 V, 85 C: centre at 1.190 V, one neighbour at
+       1.200 V on input 7, the rest at 1.180 V)
+     - 16.7 ps (ff, 1.08 V, -20 C: centre 10 mV below all eight)
+     - extracted
+   * - 3 mV and 5 mV at 0.7 V
+     - 103 ps or more
+     - 103 ps or more
+     - both
+
 The project's own rows are given in the following table.
 
 .. list-table::
@@ -418,7 +452,7 @@ The project's own rows are given in the following table.
      - Status
    * - Arrival lead per mV at 1.2 V (``lead_high``)
      - at least 5 ps/mV
-     - 5.545 ps/mV at tt; 6.68 slow and 4.17 fast, printed only
+     - 5.715 ps/mV at tt; 6.82 slow and 4.37 fast, printed only
      - extracted
      - ``lead``
      - met
@@ -436,34 +470,34 @@ The project's own rows are given in the following table.
      - met
    * - OR and AND tree spread
      - at most 5 ps
-     - 29.7 and 19.6 ps
+     - 25.4 and 14.1 ps
      - extracted
      - ``skew``
      - open
    * - OR and AND replica bias
      - at most 10 ps
-     - 29.2 and 12.8 ps
+     - 2.2 and 4.3 ps
      - extracted
      - ``skew``
-     - open
+     - met
    * - OR replica bias less spread
      - 2 ps at tt, 0 elsewhere
-     - -0.52 ps tt, -0.25 ps slow, +0.69 ps fast
+     - -23.1 ps tt, -33.7 ps slow, -12.7 ps fast
      - extracted
      - ``skew``
      - open
    * - AND replica bias less spread
      - 2 ps at tt, 0 elsewhere
-     - -6.8 ps tt, +0.28 ps slow, -9.3 ps fast
+     - -9.7 ps tt, -6.8 ps slow, -11.0 ps fast
      - extracted
      - ``skew``
      - open
    * - Arbiter input edge mismatch, OR and AND
      - at most 2 ps
-     - 2.71 and 0.72 ps
+     - 1.37 and 0.78 ps
      - extracted
      - ``skew``
-     - OR open
+     - met
    * - Wrong flags, centre stepping 0.5 V one setup time before release (``pixel_setup``)
      - 0
      - 0
@@ -606,7 +640,7 @@ The blocks and their runs are listed in the following table.
      - the centre cell, with the centre leading and lagging at both mutexes
 
 The front-end fits hold every fitted point within 2 % (0.58 % at typical),
-and the whole characterisation takes 18 transients and about 130
+and the whole characterisation takes 18 transients and about 64
 CPU-seconds at typical. The fitted parameters at typical, extracted, are
 given in the following table (``signoff sim signoff/monarc.toml model
 --corner tt``).
@@ -621,17 +655,17 @@ given in the following table (``signoff sim signoff/monarc.toml model
    * - t(0.7 V), t(1.2 V)
      - 18.07 ns, 6.04 ns
    * - OR path delays by position, replica
-     - 267 to 274 ps, 234 ps
+     - 222 to 227 ps, 211 ps
    * - OR change with 2 and 8 inputs together
-     - -15.7 and -28.6 ps
+     - -10.9 and -17.0 ps
    * - AND path delays by position, replica
-     - 190 to 198 ps, 208 ps
+     - 158 to 165 ps, 167 ps
    * - AND change with 2 and 8 inputs together
-     - +8.2 and +25.5 ps
+     - +7.1 and +20.5 ps
    * - Arbiter offsets, maximum and minimum
      - +0.24 and -0.24 ps
    * - Flag senses, flag delay
-     - both +1, 254 ps
+     - both +1, 257 ps
    * - Force to arrival
      - 1.50 ns
 
@@ -666,7 +700,7 @@ flag on a pixel whose nearest competitor beats it by more than 10 mV.
      - ``model``, tt
    * - False flags beyond 10 mV (``model_false_flags``)
      - 0
-     - 0; 174 flags on centres beaten by at most 10 mV (239 on the
+     - 0; 52 flags on centres beaten by at most 10 mV (77 on the
        schematic)
      - ``model``, tt
    * - Largest crossing-time error against the transistors, 0.75 to 1.15 V
@@ -676,7 +710,7 @@ flag on a pixel whose nearest competitor beats it by more than 10 mV.
      - ``agreement``
    * - Maxima flagged with the extracted tile's mismatch at slow (stretch)
      - at least 90 %
-     - 66.0 %, mean of 40 samples (stretch, printed only)
+     - 46.7 %, mean of 40 samples (stretch, printed only)
      - ``model_mismatch``, 40 samples
    * - Flags of the 20 tightest maxima and 20 tightest minima (margins 0.013
        to 0.56 mV) on the transistor tile that differ from the model's
@@ -694,10 +728,15 @@ flags, which fails ``model_false_flags`` (faults check of
 wiring whatever its schematic says, so the fault is planted on the
 schematic view.
 
-The OR replica's lead (about 35 ps at typical) flags a centre beaten by up
-to about 6 mV at 1.2 V as a maximum, which the specification allows. Of
-the 15,876 interior pixels, the flag equals the exact comparison at 99.02 %
-(``flag_max``) and 99.88 % (``flag_min``) at typical. The mismatch row
+Each replica sits inside its tree's spread (section 4), so a near tie
+goes to the centre against a lone competitor and to the neighbours against
+several competitors that arrive together, and every 3 mV pattern of the
+``resolution`` deck is decided. Of the 15,876 interior pixels,
+the flag equals the exact comparison at 99.70 % (``flag_max``) and
+99.97 % (``flag_min``) at typical. With mismatch fewer true maxima are
+flagged than with the earlier replica, which led every OR path by about
+30 ps and so flagged a centre up to about 6 mV below a lone competitor:
+46.7 % against 66.0 % in the stretch row. The mismatch row
 takes each sample's branch offsets from one race of its own tile with every
 pixel at 1.2 V, refers them to the pixel through that sample's fitted lead
 at 1.2 V, and applies them at every level, so the offsets are taken at one
@@ -819,25 +858,25 @@ in the following table.
      - MONARC
    * - Resolution, typical
      - 2 mV at the top of the range, 0.3 mV at the bottom (section II)
-     - 3 mV steps at 1.2 V and 2 mV steps at 0.7 V decided in 12 of 12
+     - 3 mV steps at 1.2 V and 2 mV steps at 0.7 V decided in 24 of 24
        cases each (extracted and schematic)
    * - Mismatch
      - 9 mV smallest difference resolved (section II)
-     - decision offset sigma 5.37 mV (maximum) and 5.65 mV (minimum) at
-       typical, 5.76 and 6.27 mV at slow (extracted, 40 samples each)
+     - decision offset sigma 5.17 mV (maximum) and 5.87 mV (minimum) at
+       typical, 5.69 and 6.56 mV at slow (extracted, 40 samples each)
    * - Time per operation
      - about 215 ns (section II)
-     - both flags valid within 28.2 ns at the worst point (extracted)
+     - both flags valid within 28.1 ns at the worst point (extracted)
    * - Energy
      - 20 pW per cell at 30 fps (abstract), 0.67 pJ per operation, a
        pessimistic estimate from simulation and cell data
-     - 3.89 pJ per evaluation of the whole tile at typical, all pixels at
-       1.2 V (extracted), 2.89 pJ on the schematic with its wire loads
+     - 3.99 pJ per evaluation of the whole tile at typical, all pixels at
+       1.2 V (extracted), 2.99 pJ on the schematic with its wire loads
    * - Hit rates, typical
      - 99.31 % (maxima) and 97.17 % (minima) of all 16,384 pixels of a
        128x128 natural image agree with the exact extraction, with 1146 of
        1243 maxima and 774 of 1238 minima detected (section III)
-     - 185 of 185 maxima and 173 of 173 minima of the 126x126 interior of the test image flagged (100 %), no false flag beyond 10 mV; 99.02 % and 99.88 % of pixels agree (model fitted on the extracted tile)
+     - 185 of 185 maxima and 173 of 173 minima of the 126x126 interior of the test image flagged (100 %), no false flag beyond 10 mV; 99.70 % and 99.97 % of pixels agree (model fitted on the extracted tile)
    * - Hit rates at the slow corner
      - 96.26 % of pixels agree for maxima, 903 of 1243 maxima detected
        (section III)
@@ -846,7 +885,7 @@ in the following table.
    * - Hit rates with mismatch
      - 90.81 % of pixels agree, 537 of 1243 maxima detected, 16 Monte Carlo
        runs at typical (section III)
-     - 66.0 % of true maxima flagged, mean of 40 samples of the extracted tile's mismatch at slow (model); the decision offset sigma is 5.4 to 6.3 mV
+     - 46.7 % of true maxima flagged, mean of 40 samples of the extracted tile's mismatch at slow (model); the decision offset sigma is 5.2 to 6.6 mV
 
 The published hit percentages count every pixel whose output equals the
 exact extraction, so most of a percentage is made of correctly quiet
@@ -869,7 +908,7 @@ tt,slow,fast``).
 .. image:: discharge_time.png
 
 The decision offsets of the 40 mismatch samples at typical and at slow are
-shown below as flip points less 1.2 V (extracted, ``offset`` bench of the ``signoff run`` of commit d685003 on a clean clone). The
+shown below as flip points less 1.2 V (extracted, ``offset`` bench of the ``signoff run`` of commit 9cd919b on a clean clone). The
 samples whose flip lies beyond 25 mV give no figure and are not drawn.
 
 .. image:: offset_histogram.png

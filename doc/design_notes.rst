@@ -1810,3 +1810,31 @@ OR outputs did not return low between events at slow and the bench
 gave no value. The ``skew``
 events are now 4.5 ns apart and the model's characterisation events
 4.7 ns apart, which leaves 3 ns.
+
+The ``signoff run`` of the revised design on a clean clone (commit
+9cd919b) decided every pattern of the ``resolution`` decks on both views
+and of the ``step`` deck at its twelve points. The least margins at the
+arbiters were 2.5 ps for ``flag_max`` extracted (the centre at 1.200 V
+against four neighbours at 1.197 V) and 5.0 ps for ``flag_min`` on the
+schematic (a lone neighbour at 1.194 V on input 2), and in the 10 mV
+patterns 2.9 ps at ff, 1.08 V, 85 C (a lone neighbour at 1.200 V on input
+7). A lone neighbour 3 mV beyond the centre now beats it at the arbiter by
+10.1 to 11.0 ps extracted and 6.8 ps on the schematic for ``flag_max``,
+and by 8.9 to 9.5 ps and 5.0 to 5.7 ps for ``flag_min``. All nine pixels equal raised neither flag at any corner.
+The ``skew`` bench gave spreads of 25.4 ps (OR) and 14.1 ps (AND) at
+typical, biases of 2.2 and 4.3 ps, and arbiter edge mismatches of 1.37 and
+0.78 ps. ``valid_time`` was 28.1 ns, the lead 5.715 ps per mV at typical,
+and the model rows 100 %, 100 % and 0 on both views.
+
+The wider AND legs and OR inputs add gate charge on every arrival net.
+The schematic energy is 2.986 pJ against 3 pJ, from 2.89 pJ, and the
+extracted energy 3.99 pJ, from 3.89 pJ. The offset rows gave 5.17 and
+5.87 mV at typical and 5.69 and 6.56 mV at slow, against 5.37, 5.65, 5.76
+and 6.27 mV before, each within the 11 % sampling error of 40 samples.
+Their means moved to +3.0 and -7.9 mV at typical, because the offset
+bench puts all eight neighbours at 1.2 V, where each tree is at the fast
+(OR) or slow (AND) end of its spread. The stretch row with mismatch fell
+from 66.0 to 46.7 %, because the earlier OR replica flagged a centre up to
+about 6 mV below a lone competitor. One slow mismatch sample stopped the
+offset bench's precharge ramp with "timestep too small", and that run's
+step cap is now 0.5 ns.

@@ -38,13 +38,15 @@ The first review found the following cases.
        gate, identical buffers on the four arbiter inputs.
      - ``skew`` bench at every corner on the extracted detectors;
        ``resolution`` and ``step`` rows. The 5 ps spread budget is not met
-       (29.5 and 18.8 ps), and the replica biases are set so that the
-       ``resolution`` rows are met (design notes 5.2, 7.9 and 8).
+       (25.4 and 14.1 ps at typical), and each replica sits inside its
+       tree's spread (design notes 5.2, 7.9 and 13).
    * - R2
      - An unsigned skew budget lets the centre path lag and drops the
        model's hit rates below 97 and 95 %.
      - serious
-     - Signed replica bias toward the centre, larger than the spread.
+     - The model carries the trees' delays by position and by the number
+       of inputs together, and the replicas sit inside the trees' spread
+       (R21).
      - ``skew`` bench (bias and margin rows); the ``model`` rows, with the
        trees characterised by position and by 1, 2, 4 and 8 inputs
        together, and the image in volts at full precision; ``make replay``
@@ -232,7 +234,8 @@ with the runs that now cover them.
 ===============================
 
 The tile was drawn and extracted, and its rows were run on the extracted
-view. The review of that run found the cases below. R17 asks for a
+view. The review of that run, and the runs of the drawn tile that
+followed, found the cases below. R17 asks for a
 resize of the revised front end that is not built yet, and stands in
 ``signoff/pending`` until it is.
 
@@ -324,3 +327,9 @@ resize of the revised front end that is not built yet, and stands in
        23.9 nA at fast on the revised front end (0.04 and 0.82 nA at slow
        before), quoted in the datasheet section 3.2 with the charge of one
        release.
+   * - R21
+     - A centre 3 mV below one neighbour, the rest below it, was flagged
+       the maximum, because the OR replica led every tree path.
+     - serious
+     - Each replica sits inside its tree's spread (design notes 13).
+     - ``resolution`` and ``step`` decks' competitor patterns.

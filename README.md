@@ -54,15 +54,15 @@ lifted differently at release, so it must be made up with dummy front ends.
 
 When all nine pixels are equal, neither flag rises, at every corner and at
 0.7, 0.95 and 1.2 V (`tie` bench, extracted centre cell and front ends), so
-a flat neighbourhood is flagged neither a maximum nor a minimum. The
-decision in a tie is set by the replica biases against the trees' delays
-with eight inputs switching together. With the front ends as schematics
-the flags of a flat neighbourhood had depended on the corner.
+a flat neighbourhood is flagged neither a maximum nor a minimum. Each
+replica lies inside its tree's spread: the OR replica trails the OR tree
+with all eight inputs together, and the AND replica leads the AND tree
+likewise, so a tie goes to the neighbours.
 
 ## 3 Results
 
 The figures below come from the `signoff run` of each configuration in
-`make test` on a clean clone of commit d685003, with the kit's models. In
+`make test` on a clean clone of commit 9cd919b, with the kit's models. In
 `signoff/monarc.toml` every front end and the whole centre cell (front end,
 detectors and mutexes) are their extracted layouts, capacitance only, and
 the control block and the tile's wiring between cells are schematics with
@@ -91,23 +91,23 @@ The figures of the specification's rows are given in the following table.
 | Row | Limit | Figure | View | Corners | Bench | Status |
 |---|---|---|---|---|---|---|
 | Wrong or unresolved flags over 12 patterns (`function_typ`, `function_corners`) | 0 | 0 | extracted | tt, slow, fast | `function` | met |
-| Wrong flags, 3 mV steps at 1.2 V (`resolution_high`) | 0 | 0 of 12 | extracted | tt | `resolution` | met |
-| The same on the schematic | 0 | 0 of 12 | schematic with wire loads | tt | `resolution` | met |
-| Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 12, also on the schematic | extracted, schematic with wire loads | tt | `resolution` | met |
+| Wrong flags, 3 mV steps at 1.2 V (`resolution_high`) | 0 | 0 of 24 | extracted | tt | `resolution` | met |
+| The same on the schematic | 0 | 0 of 24 | schematic with wire loads | tt | `resolution` | met |
+| Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 24, also on the schematic | extracted, schematic with wire loads | tt | `resolution` | met |
 | Wrong flags, 10 mV step at 1.2 V (`step_high`) | 0 | 0 | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
 | Wrong flags, 5 mV step at 0.7 V (`step_low`) | 0 | 0 | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
-| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 5.37 mV tt (40 of 40 samples, mean -0.6 mV), 5.76 mV slow (40 of 40, mean -1.2 mV) | extracted | tt, slow | `offset` | open |
-| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 5.65 mV tt (40 of 40 samples, mean -7.1 mV), 6.27 mV slow (40 of 40, mean -9.4 mV) | extracted | tt, slow | `offset` | open |
-| Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 28.2 ns (ss, 1.08 V, 85 C) | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
-| Energy per evaluation (`energy`) | 3 pJ | 3.89 pJ (all pixels at 1.2 V) | extracted | tt | `energy` | open |
-| The same on the schematic | 3 pJ | 2.89 pJ (all pixels at 1.2 V) | schematic with wire loads | tt | `energy` | met |
+| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 5.17 mV tt (40 of 40 samples, mean +3.0 mV), 5.69 mV slow (40 of 40, mean +3.7 mV) | extracted | tt, slow | `offset` | open |
+| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 5.87 mV tt (40 of 40 samples, mean -7.9 mV), 6.56 mV slow (40 of 40, mean -10.0 mV) | extracted | tt, slow | `offset` | open |
+| Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 28.1 ns (ss, 1.08 V, 85 C) | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
+| Energy per evaluation (`energy`) | 3 pJ | 3.99 pJ (all pixels at 1.2 V) | extracted | tt | `energy` | open |
+| The same on the schematic | 3 pJ | 2.99 pJ (2.986 pJ, all pixels at 1.2 V) | schematic with wire loads | tt | `energy` | met |
 | Test-mode steps passed (`test_steps`) | 18 | 18 | extracted | tt, slow, fast | `testmode` | met |
 | Pass pin after start (`test_time`) | 2000 ns | 1258.1 ns | extracted | tt, slow, fast | `testmode` | met |
 | True maxima of the test image flagged (`model_max_hits`) | 97 % | 100 % (185 of 185) | model fitted on the extracted tile | tt | `model` | met |
 | True minima flagged (`model_min_hits`) | 95 % | 100 % (173 of 173) | model fitted on the extracted tile | tt | `model` | met |
 | False flags beyond a 10 mV margin (`model_false_flags`) | 0 | 0 | model fitted on the extracted tile | tt | `model` | met |
 | The three model rows on the schematic | as above | 100 %, 100 %, 0 | model fitted on the schematic with wire loads | tt | `model` | met |
-| Maxima flagged with the extracted tile's mismatch (`model_mismatch_max_hits`, stretch) | 90 % | 66.0 % (mean of 40 samples) | model with each sample's offsets | slow, 40 samples | `model_mismatch` | printed only |
+| Maxima flagged with the extracted tile's mismatch (`model_mismatch_max_hits`, stretch) | 90 % | 46.7 % (mean of 40 samples) | model with each sample's offsets | slow, 40 samples | `model_mismatch` | printed only |
 | Model crossing time against the transistors (`model_agreement`) | 10 % | 0.79 % tt, 0.34 % slow, 0.62 % fast | model, extracted front end | tt, slow, fast | `agreement` | met |
 | Sequencer bench failures (`logic_bench`) | 0 | 0 | RTL around the model | | `logic` | met |
 | Sequencer outputs unknown after reset (`logic_reset`) | 0 | 0 | RTL | | `logic` | met |
@@ -118,14 +118,14 @@ The project's own rows are given in the following table.
 
 | Row | Limit | Figure | View | Corners | Bench | Status |
 |---|---|---|---|---|---|---|
-| Arrival lead per mV at 1.2 V (`lead_high`) | 5 ps/mV | 5.545 ps/mV (tt); 6.68 slow, 4.17 fast (printed only) | extracted | tt | `lead` | met |
+| Arrival lead per mV at 1.2 V (`lead_high`) | 5 ps/mV | 5.715 ps/mV (tt); 6.82 slow, 4.37 fast (printed only) | extracted | tt | `lead` | met |
 | Release lift of a 1.2 V line (`release_lift`) | 50 mV | 47.8 mV | extracted | tt | `lead` | met |
 | Movement difference of two lines 3 mV apart (`line_difference`) | 0.3 mV | 0.062 mV | extracted | tt | `lead` | met |
-| OR and AND tree spread | 5 ps | 29.7 and 19.6 ps | extracted | tt | `skew` | open |
-| OR and AND replica bias | 10 ps | 29.2 and 12.8 ps | extracted | tt | `skew` | open |
-| OR replica bias less spread | 2 ps tt, 0 elsewhere | -0.52 ps tt, -0.25 ps slow, +0.69 ps fast | extracted | tt, slow, fast | `skew` | open |
-| AND replica bias less spread | 2 ps tt, 0 elsewhere | -6.8 ps tt, +0.28 ps slow, -9.3 ps fast | extracted | tt, slow, fast | `skew` | open |
-| Arbiter input edge mismatch | 2 ps | 2.71 (OR) and 0.72 ps (AND) | extracted | tt | `skew` | OR open |
+| OR and AND tree spread | 5 ps | 25.4 and 14.1 ps | extracted | tt | `skew` | open |
+| OR and AND replica bias | 10 ps | 2.2 and 4.3 ps | extracted | tt | `skew` | met |
+| OR replica bias less spread | 2 ps tt, 0 elsewhere | -23.1 ps tt, -33.7 ps slow, -12.7 ps fast | extracted | tt, slow, fast | `skew` | open |
+| AND replica bias less spread | 2 ps tt, 0 elsewhere | -9.7 ps tt, -6.8 ps slow, -11.0 ps fast | extracted | tt, slow, fast | `skew` | open |
+| Arbiter input edge mismatch | 2 ps | 1.37 (OR) and 0.78 ps (AND) | extracted | tt | `skew` | met |
 | Wrong flags with a 0.5 V centre step one setup time before release (`pixel_setup`) | 0 | 0 | extracted | tt, slow, fast | `setup` | met |
 | Pixel line error at release after one setup time, 1.1 us (`pixel_settling`) | 0.1 mV | 0.05 mV slow | extracted | tt, slow, fast | `setup` | met |
 | Discharge at 0.7 V, evaluate to arrival (`discharge_budget`) | 23 ns | 26.30 ns (ss, 1.08 V, 85 C), 25.62 to 26.30 ns at the four points | extracted | slow x 1.08/1.32 V x -20/85 C | `discharge` | open |
@@ -148,9 +148,15 @@ steps by the logic bench, the cut via by the mutex's LVS and the
 source-side switch by the schematic's energy row. The datasheet,
 `doc/datasheet.rst`, gives every figure with its view and run.
 
-The OR tree's replica must lead by more than the tree's spread, and the AND
-tree's replica must trail by less than the lead of a 3 mV step at 1.2 V, so
-the AND margin is left negative to hold the 3 mV decision. The energy and
+Each replica sits inside its tree's spread. The trees take longest for a
+lone competitor whose neighbours arrive while they switch and least for
+several competitors together, and the two differ by more than the lead of
+a 3 mV step, so a replica beyond the whole spread would flag a centre that
+one neighbour beats by 3 mV. The bias and margin rows of the `skew` bench
+keep the plan's rule of a replica beyond the spread and stay open (design
+notes 13). At 1.2 V the smallest arbiter margin is 2.5 ps extracted and
+5.0 ps on the schematic at 3 mV, and 2.9 ps at 10 mV (ff, 1.08 V, 85 C).
+The energy and
 the lead are traded through the node charge and the threshold device's
 area, and three attempts on the design with the series switch (design
 notes 7.12) showed that the 3 pJ row could not be met without losing the
@@ -182,10 +188,10 @@ alone, as listed in the following table (extracted, capacitance only).
 | Cell | Area | Wiring | Sign-off |
 |---|---|---|---|
 | `mutex` | 165 um2 | 21.4 fF | `signoff/mutex.toml`: DRC, LVS, grant delay and near tie, planted cut via caught by LVS |
-| `first_arrival` | 993 um2 | 99 fF | `signoff/first_arrival.toml`: DRC, LVS, input to output delay |
-| `last_arrival` | 852 um2 | 68 fF | `signoff/last_arrival.toml`: DRC, LVS, input to output delay |
-| `frontend` | 799 um2 | 66.7 fF | `signoff/frontend.toml`: DRC, LVS, discharge time |
-| `centre` | 6653 um2 | see below | `signoff/centre.toml`: DRC, LVS, flags and flag delay with neighbours 80 ps early or late |
+| `first_arrival` | 1023 um2 | 101 fF | `signoff/first_arrival.toml`: DRC, LVS, input to output delay |
+| `last_arrival` | 882 um2 | 74 fF | `signoff/last_arrival.toml`: DRC, LVS, input to output delay |
+| `frontend` | 830 um2 | 78.0 fF | `signoff/frontend.toml`: DRC, LVS, discharge time |
+| `centre` | 6800 um2 | see below | `signoff/centre.toml`: DRC, LVS, flags and flag delay with neighbours 80 ps early or late |
 
 The centre's arrival carries 26.1 fF inside the centre cell and each
 neighbour input 16.1 to 18.6 fF, and `cells/tile.spice` makes every
