@@ -255,7 +255,9 @@ The view called *extracted* simulates every front end and the whole centre
 cell from their drawn layouts (capacitance only), with the control block
 and the wiring between cells as schematics with estimated loads. The view
 called *schematic* has every cell from its schematic with estimated wire
-loads (``signoff/schematic.toml``). The corners are typical (tt, 1.2 V,
+loads (``signoff/schematic.toml``): 2 fF on every internal net of the drawn
+cells and of the control block, 5 fF on each arrival and mutex grant, 2 fF
+on each detector output and 10 fF on ``precharge_n`` and ``evaluate``. The corners are typical (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V,
 85 C, best-case passives); rows marked with crossings are also run at
 1.08 and 1.32 V and at -20 and 85 C at each process. A row that is not met
@@ -576,9 +578,42 @@ the following table (``make input``, extracted front end).
      - 0.15 mV rms
      - 0.20 mV rms
 
-The kT/C noise of the node, about 0.2 mV, adds about 0.15 mV at the pixel,
-so the total is near 0.3 mV rms at 1.2 V, a tenth of the 3 mV step and
-well under the 5 mV offset rows.
+The charge sampled on the node at the end of precharge, sqrt(kT C), moves
+the crossing by sqrt(kT C)/I, which the lead per mV refers to the pixel.
+The node capacitance C is the discharge current over the node's slope,
+both at 0.9 V, in a transient of the extracted front end on its loaded
+line at 1.2 V. At fast the branch stops at 0.92 V, so there the slope is
+read at 1.0 V. The estimate at 1.2 V is given in the following table, with
+the currents above and the leads of the ``lead`` bench (clean-clone run of
+commit 9cd919b, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Typical
+     - Slow
+     - Fast
+   * - Node capacitance
+     - 114 fF
+     - 99 fF
+     - 144 fF
+   * - Crossing shift, sqrt(kT C)/I
+     - 2.1 ps rms
+     - 1.8 ps rms
+     - 2.8 ps rms
+   * - Lead at 1.2 V
+     - 5.71 ps/mV
+     - 6.82 ps/mV
+     - 4.37 ps/mV
+   * - kT/C noise at the pixel
+     - 0.36 mV rms
+     - 0.26 mV rms
+     - 0.65 mV rms
+   * - Total with the discharge noise
+     - 0.44 mV rms
+     - 0.37 mV rms
+     - 0.71 mV rms
 
 6 Real-number model
 ===================
@@ -730,8 +765,10 @@ schematic view.
 
 Each replica sits inside its tree's spread (section 4), so a near tie
 goes to the centre against a lone competitor and to the neighbours against
-several competitors that arrive together, and every 3 mV pattern of the
-``resolution`` deck is decided. Of the 15,876 interior pixels,
+several competitors that arrive together. The centre at 1.200 V against
+seven neighbours at 1.197 V and one at 1.194 V fails at typical on the
+extracted view: several neighbours 3 mV behind the centre still beat the
+OR replica, and ``flag_max`` stays low. Of the 15,876 interior pixels,
 the flag equals the exact comparison at 99.70 % (``flag_max``) and
 99.97 % (``flag_min``) at typical. With mismatch fewer true maxima are
 flagged than with the earlier replica, which led every OR path by about
