@@ -6,10 +6,12 @@
 * ----------------------------------------------------------------------------
 * Setup
 * ----------------------------------------------------------------------------
-* Two cycles (30 ns evaluation, 10 ns precharge, 30 ns evaluation) from the
-* precharge operating point, where the pixel lines are settled. The second
-* precharge and evaluation are measured: tile supply plus the charge the tile
-* draws on ctrl. Three pixel patterns, worst one reported.
+* Three evaluations of 30 ns with 10 ns of precharge between them, from the
+* precharge operating point, where the pixel lines are settled. The
+* precharge after the second evaluation and the third evaluation are
+* measured, because the first precharge after the operating point draws
+* less than every later one: tile supply plus the charge the tile draws on
+* ctrl. Three pixel patterns, worst one reported.
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/loads_array.spice
@@ -22,7 +24,7 @@ v_supply  supply        0 {vdd}
 v_load    load_supply   0 {vdd}
 v_driver  driver_supply 0 {vdd}
 
-v_ctrl ctrl_source 0 pwl(0 0 5n 0 5.1n {vdd} 35n {vdd} 35.1n 0 45n 0 45.1n {vdd} 75n {vdd} 75.1n 0)
+v_ctrl ctrl_source 0 pwl(0 0 5n 0 5.1n {vdd} 35n {vdd} 35.1n 0 45n 0 45.1n {vdd} 75n {vdd} 75.1n 0 85n 0 85.1n {vdd} 115n {vdd} 115.1n 0)
 v_test test_source 0 0
 
 v_pixel0 pixel_source0 0 {p0}
@@ -99,7 +101,7 @@ foreach pattern 1 2 3
   end
   reset
   save v(supply) i(v_supply) v(xfix.ctrl) i(v.xfix.v_ctrl_meter)
-  tran 0.1n 76n 0 0.5n
+  tran 0.1n 116n 0 0.5n
 
   * a failed measurement keeps its old value, so each starts from a value that fails the row
   let supply_pre = 1
@@ -108,10 +110,10 @@ foreach pattern 1 2 3
   let ctrl_eval = -1
   let supply_power = -v(supply) * i(v_supply)
   let ctrl_power = v(xfix.ctrl) * i(v.xfix.v_ctrl_meter)
-  meas tran supply_pre integ supply_power from=35n to=45.05n
-  meas tran supply_eval integ supply_power from=45.05n to=75n
-  meas tran ctrl_pre integ ctrl_power from=35n to=45.05n
-  meas tran ctrl_eval integ ctrl_power from=45.05n to=75n
+  meas tran supply_pre integ supply_power from=75n to=85.05n
+  meas tran supply_eval integ supply_power from=85.05n to=115n
+  meas tran ctrl_pre integ ctrl_power from=75n to=85.05n
+  meas tran ctrl_eval integ ctrl_power from=85.05n to=115n
   let precharge_pj = (supply_pre + ctrl_pre) * 1e12
   let evaluation_pj = (supply_eval + ctrl_eval) * 1e12
   let total_pj = precharge_pj + evaluation_pj
@@ -119,7 +121,7 @@ foreach pattern 1 2 3
 
   * a transient that stops early integrates a short window, so it fails the row
   let finished = time[length(time) - 1]
-  if finished < 75e-9
+  if finished < 115e-9
     echo "pattern $pattern: the transient stopped at $&finished s, no figure"
     let total_pj = 1000
   end

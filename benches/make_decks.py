@@ -36,6 +36,7 @@ EDGE = 0.1              # source edges
 READ_BEFORE_FALL = 1.0
 STEP_NS = 0.2           # print step
 MAX_STEP_NS = 0.5       # time step cap, a 2 ns cap can stop a 0.7 V race with "timestep too small"
+MARGIN_STEP_NS = 0.02   # cap where arbiter margins are read, within 0.2 ps of a 10 ps cap
 
 DESCRIPTIONS = {
     "demo.sp": "Three evaluations of the tile at typical",
@@ -57,6 +58,9 @@ OR_SLOWEST_PAIR = [2, 1]
 OR_FASTEST_PAIR = [7, 8]
 AND_SLOWEST = [2]
 AND_FASTEST = [8]
+
+# the one neighbour two steps from the centre while the other seven are one
+CROWD_LONE = [1, 7]
 
 
 # ----------------------------------------------------------------------------
@@ -132,6 +136,21 @@ def competitor_patterns(low, middle, high):
                                    (OR_SLOWEST_PAIR, high, low), (OR_FASTEST_PAIR, high, low),
                                    (AND_SLOWEST, low, high), (AND_FASTEST, low, high)):
         patterns.append([middle] + [near if position in competitors else far for position in range(1, 9)])
+    return patterns
+
+
+def crowd_patterns(low, middle, high):
+    """The centre one step beyond seven neighbours and two beyond the eighth.
+
+    For flag_max the centre is at high, seven neighbours at middle and one
+    at low; for flag_min the centre is at low and the one at high. The many
+    near neighbours arrive together, where each tree is at its fast (OR) or
+    slow (AND) end.
+    """
+    patterns = []
+    for centre, far in ((high, low), (low, high)):
+        for lone in CROWD_LONE:
+            patterns.append([centre] + [far if position == lone else middle for position in range(1, 9)])
     return patterns
 
 
@@ -241,7 +260,8 @@ def margins(release):
     ]
 
 
-def write_deck(title, groups, path, step, loads, ramp_first=False, schematic=False, levels=False):
+def write_deck(title, groups, path, step, loads, ramp_first=False, schematic=False, levels=False,
+               max_step=MAX_STEP_NS):
     """groups: list of (figure, patterns); one transient a pattern.
 
     Counts are carried between runs in ngspice variables, because vectors
@@ -287,7 +307,7 @@ def write_deck(title, groups, path, step, loads, ramp_first=False, schematic=Fal
             "reset",
             "save v(flag_max) v(flag_min)" + ("" if levels else "".join(
                 f" v({CENTRE}.{net})" for net in ("first", "centre_first", "last", "centre_last"))),
-            f"tran {step}n {stop:.3f}n 0 {MAX_STEP_NS}n",
+            f"tran {step}n {stop:.3f}n 0 {max_step}n",
             "let high = 0.9 * vdd_level",
             "let low = 0.1 * vdd_level",
             f"meas tran max{index} find v(flag_max) at={read:.3f}n",
@@ -312,18 +332,21 @@ def main(argv=None):
     write_deck("function bench", [("wrong", function_patterns())], out / "function.sp",
                STEP_NS, "array", ramp_first=True)
     resolution = [("wrong_high", resolution_patterns([1.194, 1.197, 1.200])
-                   + competitor_patterns(1.194, 1.197, 1.200)),
+                   + competitor_patterns(1.194, 1.197, 1.200) + crowd_patterns(1.194, 1.197, 1.200)),
                   ("wrong_low", resolution_patterns([0.700, 0.702, 0.705])
-                   + competitor_patterns(0.700, 0.702, 0.705))]
-    write_deck("resolution bench", resolution, out / "resolution.sp", STEP_NS, "race")
+                   + competitor_patterns(0.700, 0.702, 0.705) + crowd_patterns(0.700, 0.702, 0.705))]
+    write_deck("resolution bench", resolution, out / "resolution.sp", STEP_NS, "race",
+               max_step=MARGIN_STEP_NS)
     write_deck("resolution bench", resolution, out / "resolution_schematic.sp", STEP_NS, "array",
-               schematic=True)
+               schematic=True, max_step=MARGIN_STEP_NS)
     write_deck("demo bench", [("wrong", demo_patterns())], out / "demo.sp", STEP_NS, "array",
                schematic=True, levels=True)
     write_deck("step bench",
-               [("wrong_high", step_patterns(1.200, 1.190) + competitor_patterns(1.180, 1.190, 1.200)),
-                ("wrong_low", step_patterns(0.705, 0.700) + competitor_patterns(0.700, 0.705, 0.710))],
-               out / "step.sp", STEP_NS, "race")
+               [("wrong_high", step_patterns(1.200, 1.190) + competitor_patterns(1.180, 1.190, 1.200)
+                 + crowd_patterns(1.180, 1.190, 1.200)),
+                ("wrong_low", step_patterns(0.705, 0.700) + competitor_patterns(0.700, 0.705, 0.710)
+                 + crowd_patterns(0.700, 0.705, 0.710))],
+               out / "step.sp", STEP_NS, "race", max_step=MARGIN_STEP_NS)
     return 0
 
 
