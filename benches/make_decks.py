@@ -12,7 +12,8 @@ array's pixel setup time gives. The first evaluation of the function deck
 starts from a supply ramp with ctrl low instead, followed by the plan's 1 us
 precharge; the pixel sources hold their levels from the start, so the lines
 have the ramp and that microsecond, one setup time (1.1 us), to settle. The
-flags are read 1 ns before ctrl falls. The expected flags come from the
+flags are read 1 ns before the run ends, which in the resolution and step
+decks is 30 ns after ctrl rises. The expected flags come from the
 exact comparison. The setup bench covers the settling
 of a pixel line after a change, and the speed, energy and test-mode benches
 evaluate the tile several times within one transient.
@@ -32,6 +33,7 @@ RAMP = 100.0            # supply ramp with ctrl low, first function evaluation
 FIRST_PRECHARGE = 1000.0
 RELEASE = 5.0           # ctrl rise after the operating point
 EVALUATE = 40.0         # ctrl high
+RACE_EVALUATE = 31.0    # ctrl high in the one-race decks, flags read 30 ns after ctrl rises
 EDGE = 0.1              # source edges
 READ_BEFORE_FALL = 1.0
 STEP_NS = 0.2           # print step
@@ -261,7 +263,7 @@ def margins(release):
 
 
 def write_deck(title, groups, path, step, loads, ramp_first=False, schematic=False, levels=False,
-               max_step=MAX_STEP_NS):
+               max_step=MAX_STEP_NS, evaluate=EVALUATE):
     """groups: list of (figure, patterns); one transient a pattern.
 
     Counts are carried between runs in ngspice variables, because vectors
@@ -296,7 +298,7 @@ def write_deck(title, groups, path, step, loads, ramp_first=False, schematic=Fal
     for index, (pixels, name) in enumerate(zip(patterns, figures)):
         ramped = ramp_first and index == 0
         release = RAMP + FIRST_PRECHARGE if ramped else RELEASE
-        stop = release + EDGE + EVALUATE
+        stop = release + EDGE + evaluate
         read = stop - READ_BEFORE_FALL
         good_max, good_min, report = grades(index, pixels, levels)
         lines.append("")
@@ -336,9 +338,9 @@ def main(argv=None):
                   ("wrong_low", resolution_patterns([0.700, 0.702, 0.705])
                    + competitor_patterns(0.700, 0.702, 0.705) + crowd_patterns(0.700, 0.702, 0.705))]
     write_deck("resolution bench", resolution, out / "resolution.sp", STEP_NS, "race",
-               max_step=MARGIN_STEP_NS)
+               max_step=MARGIN_STEP_NS, evaluate=RACE_EVALUATE)
     write_deck("resolution bench", resolution, out / "resolution_schematic.sp", STEP_NS, "array",
-               schematic=True, max_step=MARGIN_STEP_NS)
+               schematic=True, max_step=MARGIN_STEP_NS, evaluate=RACE_EVALUATE)
     write_deck("demo bench", [("wrong", demo_patterns())], out / "demo.sp", STEP_NS, "array",
                schematic=True, levels=True)
     write_deck("step bench",
@@ -346,7 +348,7 @@ def main(argv=None):
                  + crowd_patterns(1.180, 1.190, 1.200)),
                 ("wrong_low", step_patterns(0.705, 0.700) + competitor_patterns(0.700, 0.705, 0.710)
                  + crowd_patterns(0.700, 0.705, 0.710))],
-               out / "step.sp", STEP_NS, "race", max_step=MARGIN_STEP_NS)
+               out / "step.sp", STEP_NS, "race", max_step=MARGIN_STEP_NS, evaluate=RACE_EVALUATE)
     return 0
 
 

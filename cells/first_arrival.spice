@@ -99,7 +99,7 @@ xmn_tree_2a      fall_tree_2    quiet14        vss            vss  sg13_lv_nmos 
 * pull-up through a shared head
 xmp_replica_a    any0           quiet0         head_replica   vdd  sg13_lv_pmos w=2u     l=0.13u  ; well above the head
 xmp_replica_b    any0           vdd            head_replica   vdd  sg13_lv_pmos w=2u     l=0.13u  ; well above the head
-xmp_head_replica head_replica   vss            vdd            vdd  sg13_lv_pmos w=1.55u  l=0.13u  ; bias toward the neighbours
+xmp_head_replica head_replica   vss            vdd            vdd  sg13_lv_pmos w=1.63u  l=0.13u  ; bias toward the neighbours
 
 * pull-down, two legs in reversed order
 xmn_replica_1a   any0           quiet0         fall_replica_1 vss  sg13_lv_nmos w=0.3u   l=0.13u  ; reset only

@@ -8,19 +8,18 @@
 * ----------------------------------------------------------------------------
 * NAND4, arrivals 1 to 4
 * ----------------------------------------------------------------------------
-* Wide legs keep the stack's own drain capacitance ahead of the few fF of
-* wiring on the wait node, so tree and replica keep their order whether the
-* stack nodes carry the schematic's wire estimate or their drawn wiring.
+* Each arrival net drives two legs, so their width is held down by the
+* gate charge that the energy row counts in every evaluation.
 
 * pull-down, two legs in reversed order
-xmn_leg14_11     wait14         arrival1       fall14_11      vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg14_12     fall14_11      arrival2       fall14_12      vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg14_13     fall14_12      arrival3       fall14_13      vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg14_14     fall14_13      arrival4       vss            vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg14_21     wait14         arrival4       fall14_21      vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg14_22     fall14_21      arrival3       fall14_22      vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg14_23     fall14_22      arrival2       fall14_23      vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg14_24     fall14_23      arrival1       vss            vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
+xmn_leg14_11     wait14         arrival1       fall14_11      vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg14_12     fall14_11      arrival2       fall14_12      vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg14_13     fall14_12      arrival3       fall14_13      vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg14_14     fall14_13      arrival4       vss            vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg14_21     wait14         arrival4       fall14_21      vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg14_22     fall14_21      arrival3       fall14_22      vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg14_23     fall14_22      arrival2       fall14_23      vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg14_24     fall14_23      arrival1       vss            vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
 
 * pull-up
 xmp_pull14_1     wait14         arrival1       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
@@ -33,14 +32,14 @@ xmp_pull14_4     wait14         arrival4       vdd            vdd  sg13_lv_pmos 
 * ----------------------------------------------------------------------------
 
 * pull-down, two legs in reversed order
-xmn_leg58_11     wait58         arrival5       fall58_11      vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg58_12     fall58_11      arrival6       fall58_12      vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg58_13     fall58_12      arrival7       fall58_13      vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg58_14     fall58_13      arrival8       vss            vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg58_21     wait58         arrival8       fall58_21      vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg58_22     fall58_21      arrival7       fall58_22      vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg58_23     fall58_22      arrival6       fall58_23      vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg58_24     fall58_23      arrival5       vss            vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
+xmn_leg58_11     wait58         arrival5       fall58_11      vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg58_12     fall58_11      arrival6       fall58_12      vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg58_13     fall58_12      arrival7       fall58_13      vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg58_14     fall58_13      arrival8       vss            vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg58_21     wait58         arrival8       fall58_21      vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg58_22     fall58_21      arrival7       fall58_22      vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg58_23     fall58_22      arrival6       fall58_23      vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg58_24     fall58_23      arrival5       vss            vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
 
 * pull-up
 xmp_pull58_1     wait58         arrival5       vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only
@@ -51,21 +50,21 @@ xmp_pull58_4     wait58         arrival8       vdd            vdd  sg13_lv_pmos 
 * ----------------------------------------------------------------------------
 * NAND4, replica, centre only
 * ----------------------------------------------------------------------------
-* The devices on the tied inputs are 2u wide against 3u in the tree. They
+* The devices on the tied inputs are 1.43u wide against 2.2u in the tree. They
 * load no arrival net and slow the replica a few ps, which puts centre_last
 * between the tree's fastest path (one last input) and its slowest (several
 * last inputs ramping together), so a near tie is decided by the centre's
 * true lag. The NOR2 and buffer behind it are exact copies of the tree's.
 
 * pull-down, two legs in reversed order
-xmn_leg0_11      wait0          centre         fall0_11       vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
-xmn_leg0_12      fall0_11       vdd            fall0_12       vss  sg13_lv_nmos w=2u     l=0.13u  ; bias toward the neighbours
-xmn_leg0_13      fall0_12       vdd            fall0_13       vss  sg13_lv_nmos w=2u     l=0.13u  ; bias toward the neighbours
-xmn_leg0_14      fall0_13       vdd            vss            vss  sg13_lv_nmos w=2u     l=0.13u  ; bias toward the neighbours
-xmn_leg0_21      wait0          vdd            fall0_21       vss  sg13_lv_nmos w=2u     l=0.13u  ; bias toward the neighbours
-xmn_leg0_22      fall0_21       vdd            fall0_22       vss  sg13_lv_nmos w=2u     l=0.13u  ; bias toward the neighbours
-xmn_leg0_23      fall0_22       vdd            fall0_23       vss  sg13_lv_nmos w=2u     l=0.13u  ; bias toward the neighbours
-xmn_leg0_24      fall0_23       centre         vss            vss  sg13_lv_nmos w=3u     l=0.13u  ; edge drive over the wait node's wiring
+xmn_leg0_11      wait0          centre         fall0_11       vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
+xmn_leg0_12      fall0_11       vdd            fall0_12       vss  sg13_lv_nmos w=1.43u  l=0.13u  ; bias toward the neighbours
+xmn_leg0_13      fall0_12       vdd            fall0_13       vss  sg13_lv_nmos w=1.43u  l=0.13u  ; bias toward the neighbours
+xmn_leg0_14      fall0_13       vdd            vss            vss  sg13_lv_nmos w=1.43u  l=0.13u  ; bias toward the neighbours
+xmn_leg0_21      wait0          vdd            fall0_21       vss  sg13_lv_nmos w=1.43u  l=0.13u  ; bias toward the neighbours
+xmn_leg0_22      fall0_21       vdd            fall0_22       vss  sg13_lv_nmos w=1.43u  l=0.13u  ; bias toward the neighbours
+xmn_leg0_23      fall0_22       vdd            fall0_23       vss  sg13_lv_nmos w=1.43u  l=0.13u  ; bias toward the neighbours
+xmn_leg0_24      fall0_23       centre         vss            vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
 
 * pull-up
 xmp_pull0_1      wait0          centre         vdd            vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only

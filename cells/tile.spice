@@ -30,17 +30,17 @@ xcentre   vdd vss pixel0 precharge_n evaluate force0
 c_precharge_n  precharge_n vss 10f
 c_evaluate     evaluate    vss 10f
 
-* Each neighbour's arrival wire is made up to the 26.1 fF that the centre's
+* Each neighbour's arrival wire is made up to the 28.8 fF that the centre's
 * own arrival carries inside the extracted centre cell, less what its input
 * net already carries there, so that all nine branches see one load. A deck
 * of the schematic view, whose centre has no wire, sets arrival_wire to 0.
-c_arrival1     arrival1    vss {arrival_wire*9.60f}
-c_arrival2     arrival2    vss {arrival_wire*8.42f}
-c_arrival3     arrival3    vss {arrival_wire*9.93f}
-c_arrival4     arrival4    vss {arrival_wire*9.56f}
-c_arrival5     arrival5    vss {arrival_wire*7.82f}
-c_arrival6     arrival6    vss {arrival_wire*7.45f}
-c_arrival7     arrival7    vss {arrival_wire*8.54f}
-c_arrival8     arrival8    vss {arrival_wire*9.00f}
+c_arrival1     arrival1    vss {arrival_wire*12.38f}
+c_arrival2     arrival2    vss {arrival_wire*11.17f}
+c_arrival3     arrival3    vss {arrival_wire*12.68f}
+c_arrival4     arrival4    vss {arrival_wire*12.28f}
+c_arrival5     arrival5    vss {arrival_wire*10.60f}
+c_arrival6     arrival6    vss {arrival_wire*10.20f}
+c_arrival7     arrival7    vss {arrival_wire*11.29f}
+c_arrival8     arrival8    vss {arrival_wire*11.71f}
 
 .ends tile

@@ -1838,3 +1838,115 @@ from 66.0 to 46.7 %, because the earlier OR replica flagged a centre up to
 about 6 mV below a lone competitor. One slow mismatch sample stopped the
 offset bench's precharge ramp with "timestep too small", and that run's
 step cap is now 0.5 ns.
+
+14 A centre ahead of many close neighbours
+==========================================
+
+14.1 The crowd patterns and the time step
+-----------------------------------------
+
+On the detectors of note 13 the centre at 1.200 V lost to seven neighbours
+at 1.197 V and one at 1.194 V: ``flag_max`` stayed low. The seven arrive
+together 10 to 15 ps after the centre, where the OR tree is at its fast
+end, so they beat a replica placed for the lone competitor. The
+``resolution`` and ``step`` decks now hold this pattern with the lone far
+neighbour on input 1 and on input 7, and its mirror for ``flag_min`` (the
+centre at the low level, seven at the middle one and one at the high
+one), at 1.194, 1.197 and 1.200 V and 0.700, 0.702 and 0.705 V, and as
+10 mV steps at 1.2 V and 5 mV steps at 0.7 V.
+
+The decks ran with a 0.5 ns cap on the time step, which moved the arbiter
+margins by more than a picosecond. One crowd pattern on the extracted tile
+at typical gave -2.00 ps at 0.5 ns, -2.41 ps at 100 ps, -2.54 ps at 50 ps,
+-3.06 ps at 30 ps, -3.38 ps at 20 ps and -3.20 ps at 10 ps. The
+``resolution`` and ``step`` decks now cap the step at 20 ps. A race then
+takes about 13 CPU-seconds on an idle core, against 12 s at 0.5 ns.
+
+14.2 Make-up wires
+------------------
+
+The neighbours' arrival wires in ``tile.spice`` were made up to 26.1 fF,
+the centre's arrival in an earlier extraction. The redrawn centre cell
+carries 28.8 fF on ``arrival0``, and each wire is now made up to it from
+the extraction of each input net in the same cell (``signoff extract
+signoff/monarc.toml centre``, every capacitor on the net summed). A
+change of the detectors changes these nets, so the values follow the
+drawn cell. With all nine pixels at 1.2 V the neighbours still arrive
+0.7 to 5.0 ps before the centre at typical. Adjacent arrival inputs in
+the centre cell couple by 4.5 to 5.5 fF. Turning those couplings into
+ground capacitance in a copy of the extraction spread the neighbours'
+arrivals over 1.4 ps instead of 4.3 ps in that pattern, but moved the
+lone-competitor and crowd margins alike (by 7.5 and 8.0 ps), so the
+coupling is not what limits a near tie.
+
+14.3 Attempts on the OR and AND trees
+-------------------------------------
+
+Each attempt below was run on the tile at typical with the patterns that
+bound each flag's window: the centre at 1.200 V against eight neighbours
+at 1.197 V, and against seven at 1.197 V and one at 1.194 V on input 1
+(``flag_max`` must rise); the centre at 1.197 V with one neighbour at
+1.200 V on input 2 or 7 and the rest at 1.194 V (it must not); and the
+mirror cases for ``flag_min``. Each ran at a 20 ps step cap on the
+extracted view (the whole centre cell drawn and extracted) and on the
+schematic with its wire loads. A margin is the 50 % crossing of the tree
+output less that of the replica, signed so that a positive margin raises
+the flag. The window of a flag is the least margin where it must rise
+less the least one where it must not, and half of it is the most that a
+replica placed in its middle leaves.
+
+1. The feet and heads moved next to the outputs (the NOR4's shared device
+   between the quiet node and the inputs, the NAND2's between ``any`` and
+   its pMOS pair), so that late inputs couple into a node held by the
+   first one: an OR window of 5.1 ps extracted against 5.45 ps before. A
+   split of the OR path by stage (extracted, typical) put 6.6 ps of the
+   difference between eight inputs together (208 to 210 ps from the
+   arrival to ``first``) and a lone input (227 to 229 ps) in the NOR4,
+   6.6 ps in the NAND2 and 4 to 6 ps in the buffers, whose input edge is
+   faster with both pMOS on.
+2. The replicas of note 13 moved to the middle of the windows (OR replica
+   head 1.725 um, AND replica tied devices 1.75 um): every bounding
+   pattern decided on both views, with least margins of 1.7 ps (OR) and
+   0.3 ps (AND, extracted). The schematic energy in repeated evaluation
+   was 3.027 pJ. The AND windows of the two views lay 7 ps apart.
+3. The AND legs narrowed from 3 to 2.2 um and both replicas re-centred
+   (OR head 1.63 um, AND tied devices 1.43 um): 2.971 pJ on the
+   schematic, and the whole ``resolution`` deck decided on both views,
+   but the AND windows of the two views lay 8 to 9 ps apart, so no
+   replica left more than about 0.6 ps on both. The least AND margin of
+   that run was 0.07 ps (extracted, the crowd pattern's mirror with the
+   lone neighbour on input 7).
+
+A schematic run with 24 fF instead of 5 fF on each arrival moved the AND
+window by 4.9 ps and the OR window by 2.2 ps. The drawn arrival nets carry
+about 28 fF of wiring inside the centre cell, so their edges are slower
+than the schematic's, and a four-high stack whose gates all ramp together
+is slowed most by a slow ramp.
+
+4. The AND tree's first level as four NAND2 (two-high stacks, 1.2 um)
+   and its second as a NOR4 (four-high pMOS stack, 2.6 um), the replica
+   copying one path with its other inputs tied on (0.96 um nMOS, 2.07 um
+   pMOS), and the OR replica's head 1.515 um. The schematic run with
+   24 fF arrivals moved this AND window by 2.3 ps instead of 4.9 ps, the
+   two views' windows lay within about 3 ps, and the whole ``resolution``
+   deck was decided on both views with least margins of 2.5 ps (OR) and
+   3.4 ps (AND), at 2.964 pJ on the schematic. But the ``step`` deck at
+   ss, 1.08 V, -20 C lost the 10 mV step below eight equal neighbours:
+   ``centre_last`` came 14.3 ps before ``last``. With every wait node
+   falling together, the four-high pMOS stack is slowed far more at that
+   corner than the replica, whose other three pMOS are already on. The
+   change is not kept, because the step row holds at every corner with
+   the NAND4 tree.
+
+The design as it stands is attempt 3. At tt, 1.08 V, -20 C its lone
+competitor 10 mV beyond the centre is decided by 0.4 ps. The OR window
+there is about 27 ps wide, but its middle lies 13 ps away from that at
+typical and 1.2 V, because the other neighbours, 20 mV behind the
+competitor, land while the slower tree is still switching. A replica with
+the tree's own foot (1.5 um, head 2.4 um) moved the middle by 10 ps
+instead of 13 ps, at the cost of 4 ps between the two views' OR windows
+at typical, and was not kept either.
+
+14.4 The design as it stands
+----------------------------
+

@@ -77,7 +77,7 @@ The first review found the following cases.
      - Sharp arrival drivers (1.4 ps per fF in a scratch deck of the
        detectors, not kept), equal gate load on all nine arrival nets, and
        each neighbour's arrival wire made up to the centre's extracted
-       26.1 fF in ``cells/tile.spice``.
+       28.8 fF in ``cells/tile.spice``.
      - ``make arrival-load`` (typical, extracted centre cell and front
        ends): 1 fF more on a neighbour's arrival net moves the arbiter
        margins by 0.12 and 0.30 ps (0.03 and 0.06 mV at 4.4 and 5.0 ps per
@@ -333,3 +333,17 @@ resize of the revised front end that is not built yet, and stands in
      - serious
      - Each replica sits inside its tree's spread (design notes 13).
      - ``resolution`` and ``step`` decks' competitor patterns.
+   * - R22
+     - A centre 3 mV ahead of seven close neighbours lost to them, because
+       they reach the OR tree together, at its fast end.
+     - serious
+     - Replicas centred between both ends of each tree's spread, make-up
+       wires matched (design notes 14).
+     - ``resolution`` and ``step`` decks' crowd patterns at a 20 ps step.
+   * - R23
+     - The energy bench measured the first precharge after the operating
+       point, which draws less than every later one.
+     - moderate
+     - The bench measures the precharge after the second evaluation and
+       the third; AND-tree legs narrowed from 3 to 2.2 um.
+     - ``energy`` rows on both views.
