@@ -55,17 +55,18 @@ xmp_leg58_24     rise58_23      arrival5       vdd            vdd  sg13_lv_pmos 
 * NOR4, replica, centre only
 * ----------------------------------------------------------------------------
 * The replica copies one tree path, with its other inputs tied inactive.
-* Its foot is wider and its NAND2 head narrower than the tree's, which puts
-* centre_first between the tree's fastest path (several inputs together) and
-* its slowest (one input, the rest arriving while it switches), so a near tie
-* is decided by the centre's true lead.
+* Its foot is the tree's, so it follows the tree's foot-limited edge over
+* supply and temperature. Its NAND2 head is wider than the tree's, which
+* puts centre_first between the tree's fastest path (several inputs
+* together) and its slowest (one input, the rest arriving while it
+* switches), so a near tie is decided by the centre's true lead.
 
 * pull-down
 xmn_pull0_1      quiet0         centre         foot0          vss  sg13_lv_nmos w=2.5u   l=0.13u  ; edge drive, well above the foot
 xmn_pull0_2      quiet0         vss            foot0          vss  sg13_lv_nmos w=2.5u   l=0.13u  ; tied off, loads the node as in the tree
 xmn_pull0_3      quiet0         vss            foot0          vss  sg13_lv_nmos w=2.5u   l=0.13u  ; tied off, loads the node as in the tree
 xmn_pull0_4      quiet0         vss            foot0          vss  sg13_lv_nmos w=2.5u   l=0.13u  ; tied off, loads the node as in the tree
-xmn_foot0        foot0          vdd            vss            vss  sg13_lv_nmos w=4.5u   l=0.13u  ; bias toward the centre
+xmn_foot0        foot0          vdd            vss            vss  sg13_lv_nmos w=1.5u   l=0.13u  ; as the tree's foot
 
 * pull-up, two legs in reversed order
 xmp_leg0_11      quiet0         centre         rise0_11       vdd  sg13_lv_pmos w=0.3u   l=0.13u  ; reset only, light on the arrival net
@@ -99,7 +100,7 @@ xmn_tree_2a      fall_tree_2    quiet14        vss            vss  sg13_lv_nmos 
 * pull-up through a shared head
 xmp_replica_a    any0           quiet0         head_replica   vdd  sg13_lv_pmos w=2u     l=0.13u  ; well above the head
 xmp_replica_b    any0           vdd            head_replica   vdd  sg13_lv_pmos w=2u     l=0.13u  ; well above the head
-xmp_head_replica head_replica   vss            vdd            vdd  sg13_lv_pmos w=1.63u  l=0.13u  ; bias toward the neighbours
+xmp_head_replica head_replica   vss            vdd            vdd  sg13_lv_pmos w=3.4u   l=0.13u  ; bias toward the centre
 
 * pull-down, two legs in reversed order
 xmn_replica_1a   any0           quiet0         fall_replica_1 vss  sg13_lv_nmos w=0.3u   l=0.13u  ; reset only

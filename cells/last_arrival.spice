@@ -50,7 +50,7 @@ xmp_pull58_4     wait58         arrival8       vdd            vdd  sg13_lv_pmos 
 * ----------------------------------------------------------------------------
 * NAND4, replica, centre only
 * ----------------------------------------------------------------------------
-* The devices on the tied inputs are 1.43u wide against 2.2u in the tree. They
+* The devices on the tied inputs are 1.40u wide against 2.2u in the tree. They
 * load no arrival net and slow the replica a few ps, which puts centre_last
 * between the tree's fastest path (one last input) and its slowest (several
 * last inputs ramping together), so a near tie is decided by the centre's
@@ -58,12 +58,12 @@ xmp_pull58_4     wait58         arrival8       vdd            vdd  sg13_lv_pmos 
 
 * pull-down, two legs in reversed order
 xmn_leg0_11      wait0          centre         fall0_11       vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
-xmn_leg0_12      fall0_11       vdd            fall0_12       vss  sg13_lv_nmos w=1.43u  l=0.13u  ; bias toward the neighbours
-xmn_leg0_13      fall0_12       vdd            fall0_13       vss  sg13_lv_nmos w=1.43u  l=0.13u  ; bias toward the neighbours
-xmn_leg0_14      fall0_13       vdd            vss            vss  sg13_lv_nmos w=1.43u  l=0.13u  ; bias toward the neighbours
-xmn_leg0_21      wait0          vdd            fall0_21       vss  sg13_lv_nmos w=1.43u  l=0.13u  ; bias toward the neighbours
-xmn_leg0_22      fall0_21       vdd            fall0_22       vss  sg13_lv_nmos w=1.43u  l=0.13u  ; bias toward the neighbours
-xmn_leg0_23      fall0_22       vdd            fall0_23       vss  sg13_lv_nmos w=1.43u  l=0.13u  ; bias toward the neighbours
+xmn_leg0_12      fall0_11       vdd            fall0_12       vss  sg13_lv_nmos w=1.40u  l=0.13u  ; bias toward the neighbours
+xmn_leg0_13      fall0_12       vdd            fall0_13       vss  sg13_lv_nmos w=1.40u  l=0.13u  ; bias toward the neighbours
+xmn_leg0_14      fall0_13       vdd            vss            vss  sg13_lv_nmos w=1.40u  l=0.13u  ; bias toward the neighbours
+xmn_leg0_21      wait0          vdd            fall0_21       vss  sg13_lv_nmos w=1.40u  l=0.13u  ; bias toward the neighbours
+xmn_leg0_22      fall0_21       vdd            fall0_22       vss  sg13_lv_nmos w=1.40u  l=0.13u  ; bias toward the neighbours
+xmn_leg0_23      fall0_22       vdd            fall0_23       vss  sg13_lv_nmos w=1.40u  l=0.13u  ; bias toward the neighbours
 xmn_leg0_24      fall0_23       centre         vss            vss  sg13_lv_nmos w=2.2u   l=0.13u  ; edge drive, within the energy row
 
 * pull-up

@@ -34,13 +34,13 @@ c_evaluate     evaluate    vss 10f
 * own arrival carries inside the extracted centre cell, less what its input
 * net already carries there, so that all nine branches see one load. A deck
 * of the schematic view, whose centre has no wire, sets arrival_wire to 0.
-c_arrival1     arrival1    vss {arrival_wire*12.38f}
-c_arrival2     arrival2    vss {arrival_wire*11.17f}
-c_arrival3     arrival3    vss {arrival_wire*12.68f}
-c_arrival4     arrival4    vss {arrival_wire*12.28f}
-c_arrival5     arrival5    vss {arrival_wire*10.60f}
-c_arrival6     arrival6    vss {arrival_wire*10.20f}
-c_arrival7     arrival7    vss {arrival_wire*11.29f}
-c_arrival8     arrival8    vss {arrival_wire*11.71f}
+c_arrival1     arrival1    vss {arrival_wire*12.33f}
+c_arrival2     arrival2    vss {arrival_wire*11.11f}
+c_arrival3     arrival3    vss {arrival_wire*12.62f}
+c_arrival4     arrival4    vss {arrival_wire*12.22f}
+c_arrival5     arrival5    vss {arrival_wire*10.55f}
+c_arrival6     arrival6    vss {arrival_wire*10.14f}
+c_arrival7     arrival7    vss {arrival_wire*11.23f}
+c_arrival8     arrival8    vss {arrival_wire*11.66f}
 
 .ends tile
