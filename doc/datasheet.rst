@@ -250,7 +250,7 @@ and holds ``test`` and ``tile_force`` low.
 =============
 
 The figures come from the ``signoff run`` of each configuration in
-``make test`` on a clean clone of commit 9cd919b, with the kit's models.
+``make test`` on a clean clone of commit fa60443, with the kit's models.
 The view called *extracted* simulates every front end and the whole centre
 cell from their drawn layouts (capacitance only), with the control block
 and the wiring between cells as schematics with estimated loads. The view
@@ -282,13 +282,13 @@ The rows of the specification are given in the following table.
      - met
    * - Wrong flags, centre at 1.194, 1.197, 1.200 V against the other two (``resolution_high``)
      - 0
-     - 0 of 24
+     - 0 of 32
      - extracted; schematic with wire loads
      - ``resolution``, tt
      - met
    * - Wrong flags, centre at 0.700, 0.702, 0.705 V against the other two (``resolution_low``)
      - 0
-     - 0 of 24
+     - 0 of 32
      - extracted; schematic with wire loads
      - ``resolution``, tt
      - met
@@ -306,13 +306,13 @@ The rows of the specification are given in the following table.
      - met
    * - Decision offset sigma, maximum, 1.2 V (``offset_max``)
      - at most 5 mV
-     - 5.17 mV tt, 5.69 mV slow (40 of 40 samples at each)
+     - 5.15 mV tt, 5.57 mV slow (40 of 40 samples at each)
      - extracted
      - ``offset``, tt, slow
      - open
    * - Decision offset sigma, minimum, 1.2 V (``offset_min``)
      - at most 5 mV
-     - 5.87 mV tt, 6.56 mV slow (40 of 40 samples at each)
+     - 5.71 mV tt, 6.28 mV slow (40 of 40 samples at each)
      - extracted
      - ``offset``, tt, slow
      - open
@@ -324,13 +324,13 @@ The rows of the specification are given in the following table.
      - met
    * - Energy per evaluation, precharge included (``energy``)
      - at most 3 pJ
-     - 3.99 pJ (all pixels at 1.2 V)
+     - 3.98 pJ (all pixels at 1.2 V, third evaluation)
      - extracted
      - ``energy``, tt
      - open
    * - The same on the schematic
      - at most 3 pJ
-     - 2.986 pJ (all pixels at 1.2 V)
+     - 2.973 pJ (all pixels at 1.2 V, third evaluation)
      - schematic with wire loads
      - ``energy`` of ``signoff/schematic.toml``, tt
      - met
@@ -366,7 +366,7 @@ The rows of the specification are given in the following table.
      - met
    * - Maxima flagged with mismatch at slow (``model_mismatch_max_hits``, stretch)
      - at least 90 %
-     - 46.7 %, mean of 40 samples
+     - 56.3 %, mean of 40 samples
      - model with the extracted tile's offsets
      - ``model_mismatch``, slow, 40 samples
      - printed only
@@ -410,7 +410,9 @@ The rows of the specification are given in the following table.
 The ``resolution`` and ``step`` decks hold, beside the patterns that the
 specification names, the centre between one or two neighbours beyond it
 and the rest of the neighbourhood behind it, on the slowest and the
-fastest inputs of each tree. Each deck logs, for every pattern, the
+fastest inputs of each tree, and the centre one step beyond seven
+neighbours and two beyond the eighth. They run at a 20 ps step cap and
+read the flags 30 ns after ``ctrl`` rises. Each deck logs, for every pattern, the
 difference between the two request crossings at each arbiter. The least
 of those margins on the right side are given in the following table, in
 ps at the arbiter (same runs).
@@ -423,22 +425,25 @@ ps at the arbiter (same runs).
      - ``flag_min``
      - View
    * - 3 mV at 1.2 V, typical
-     - 2.5 ps (centre at 1.200 V, four neighbours at 1.197 V)
-     - 8.1 ps (centre at 1.194 V, four neighbours at 1.197 V)
+     - 1.2 ps (centre at 1.200 V, seven neighbours at 1.197 V, one at
+       1.194 V on input 1)
+     - 0.19 ps (centre at 1.194 V, seven neighbours at 1.197 V, one at
+       1.200 V on input 7)
      - extracted
    * - 3 mV at 1.2 V, typical
-     - 5.9 ps (the same pattern)
-     - 5.0 ps (centre at 1.197 V, one neighbour at 1.194 V on input 2,
+     - 0.93 ps (centre at 1.197 V, one neighbour at 1.200 V on input 2 or
+       7, the rest at 1.194 V)
+     - 0.80 ps (centre at 1.197 V, one neighbour at 1.194 V on input 2,
        the rest at 1.200 V)
      - schematic with wire loads
    * - 10 mV at 1.2 V, every corner and crossing
-     - 2.9 ps (ff, 1.08 V, 85 C: centre at 1.190 V, one neighbour at
+     - 0.79 ps (ff, 1.08 V, -20 C: centre at 1.190 V, one neighbour at
        1.200 V on input 7, the rest at 1.180 V)
-     - 16.7 ps (ff, 1.08 V, -20 C: centre 10 mV below all eight)
+     - 14.3 ps (ff, 1.08 V, -20 C: centre 10 mV below all eight)
      - extracted
    * - 3 mV and 5 mV at 0.7 V
-     - 103 ps or more
-     - 103 ps or more
+     - 146 ps or more
+     - 99 ps or more
      - both
 
 The project's own rows are given in the following table.
@@ -454,7 +459,7 @@ The project's own rows are given in the following table.
      - Status
    * - Arrival lead per mV at 1.2 V (``lead_high``)
      - at least 5 ps/mV
-     - 5.715 ps/mV at tt; 6.82 slow and 4.37 fast, printed only
+     - 5.744 ps/mV at tt; 6.87 slow and 4.35 fast, printed only
      - extracted
      - ``lead``
      - met
@@ -466,40 +471,40 @@ The project's own rows are given in the following table.
      - met
    * - Movement difference of two lines 3 mV apart (``line_difference``)
      - at most 0.3 mV
-     - 0.062 mV
+     - 0.063 mV
      - extracted
      - ``lead``
      - met
    * - OR and AND tree spread
      - at most 5 ps
-     - 25.4 and 14.1 ps
+     - 25.7 and 15.1 ps
      - extracted
      - ``skew``
      - open
    * - OR and AND replica bias
      - at most 10 ps
-     - 2.2 and 4.3 ps
+     - 4.1 and 8.6 ps
      - extracted
      - ``skew``
      - met
    * - OR replica bias less spread
      - 2 ps at tt, 0 elsewhere
-     - -23.1 ps tt, -33.7 ps slow, -12.7 ps fast
+     - -21.6 ps tt, -27.8 ps slow, -14.7 ps fast
      - extracted
      - ``skew``
      - open
    * - AND replica bias less spread
      - 2 ps at tt, 0 elsewhere
-     - -9.7 ps tt, -6.8 ps slow, -11.0 ps fast
+     - -6.5 ps tt, -0.5 ps slow, -8.8 ps fast
      - extracted
      - ``skew``
      - open
    * - Arbiter input edge mismatch, OR and AND
      - at most 2 ps
-     - 1.37 and 0.78 ps
+     - 2.53 and 0.77 ps
      - extracted
      - ``skew``
-     - met
+     - open (OR)
    * - Wrong flags, centre stepping 0.5 V one setup time before release (``pixel_setup``)
      - 0
      - 0
@@ -585,7 +590,7 @@ both at 0.9 V, in a transient of the extracted front end on its loaded
 line at 1.2 V. At fast the branch stops at 0.92 V, so there the slope is
 read at 1.0 V. The estimate at 1.2 V is given in the following table, with
 the currents above and the leads of the ``lead`` bench (clean-clone run of
-commit 9cd919b, extracted).
+commit fa60443, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -603,16 +608,16 @@ commit 9cd919b, extracted).
      - 1.8 ps rms
      - 2.8 ps rms
    * - Lead at 1.2 V
-     - 5.71 ps/mV
-     - 6.82 ps/mV
-     - 4.37 ps/mV
+     - 5.74 ps/mV
+     - 6.87 ps/mV
+     - 4.35 ps/mV
    * - kT/C noise at the pixel
      - 0.36 mV rms
-     - 0.26 mV rms
+     - 0.25 mV rms
      - 0.65 mV rms
    * - Total with the discharge noise
      - 0.44 mV rms
-     - 0.37 mV rms
+     - 0.36 mV rms
      - 0.71 mV rms
 
 6 Real-number model
@@ -690,13 +695,13 @@ given in the following table (``signoff sim signoff/monarc.toml model
    * - t(0.7 V), t(1.2 V)
      - 18.07 ns, 6.04 ns
    * - OR path delays by position, replica
-     - 222 to 227 ps, 211 ps
+     - 221 to 226 ps, 210 ps
    * - OR change with 2 and 8 inputs together
-     - -10.9 and -17.0 ps
+     - -10.7 and -16.8 ps
    * - AND path delays by position, replica
-     - 158 to 165 ps, 167 ps
+     - 166 to 173 ps, 179 ps
    * - AND change with 2 and 8 inputs together
-     - +7.1 and +20.5 ps
+     - +7.3 and +21.6 ps
    * - Arbiter offsets, maximum and minimum
      - +0.24 and -0.24 ps
    * - Flag senses, flag delay
@@ -735,7 +740,7 @@ flag on a pixel whose nearest competitor beats it by more than 10 mV.
      - ``model``, tt
    * - False flags beyond 10 mV (``model_false_flags``)
      - 0
-     - 0; 52 flags on centres beaten by at most 10 mV (77 on the
+     - 0; 63 flags on centres beaten by at most 10 mV (103 on the
        schematic)
      - ``model``, tt
    * - Largest crossing-time error against the transistors, 0.75 to 1.15 V
@@ -745,7 +750,7 @@ flag on a pixel whose nearest competitor beats it by more than 10 mV.
      - ``agreement``
    * - Maxima flagged with the extracted tile's mismatch at slow (stretch)
      - at least 90 %
-     - 46.7 %, mean of 40 samples (stretch, printed only)
+     - 56.3 %, mean of 40 samples (stretch, printed only)
      - ``model_mismatch``, 40 samples
    * - Flags of the 20 tightest maxima and 20 tightest minima (margins 0.013
        to 0.56 mV) on the transistor tile that differ from the model's
@@ -765,15 +770,13 @@ schematic view.
 
 Each replica sits inside its tree's spread (section 4), so a near tie
 goes to the centre against a lone competitor and to the neighbours against
-several competitors that arrive together. The centre at 1.200 V against
-seven neighbours at 1.197 V and one at 1.194 V fails at typical on the
-extracted view: several neighbours 3 mV behind the centre still beat the
-OR replica, and ``flag_max`` stays low. Of the 15,876 interior pixels,
-the flag equals the exact comparison at 99.70 % (``flag_max``) and
-99.97 % (``flag_min``) at typical. With mismatch fewer true maxima are
-flagged than with the earlier replica, which led every OR path by about
-30 ps and so flagged a centre up to about 6 mV below a lone competitor:
-46.7 % against 66.0 % in the stretch row. The mismatch row
+several competitors that arrive together. Every pattern of the
+``resolution`` and ``step`` decks is decided, the centre 3 mV ahead of
+seven close neighbours included, but the least margin at the minimum
+arbiter (0.19 ps, extracted) lies within the arbiter's own offset. Of the
+15,876 interior pixels, the flag equals the exact comparison at 99.67 %
+(``flag_max``) and 99.93 % (``flag_min``) at typical. With mismatch
+56.3 % of true maxima are flagged in the stretch row. The mismatch row
 takes each sample's branch offsets from one race of its own tile with every
 pixel at 1.2 V, refers them to the pixel through that sample's fitted lead
 at 1.2 V, and applies them at every level, so the offsets are taken at one
@@ -899,21 +902,21 @@ in the following table.
        cases each (extracted and schematic)
    * - Mismatch
      - 9 mV smallest difference resolved (section II)
-     - decision offset sigma 5.17 mV (maximum) and 5.87 mV (minimum) at
-       typical, 5.69 and 6.56 mV at slow (extracted, 40 samples each)
+     - decision offset sigma 5.15 mV (maximum) and 5.71 mV (minimum) at
+       typical, 5.57 and 6.28 mV at slow (extracted, 40 samples each)
    * - Time per operation
      - about 215 ns (section II)
      - both flags valid within 28.1 ns at the worst point (extracted)
    * - Energy
      - 20 pW per cell at 30 fps (abstract), 0.67 pJ per operation, a
        pessimistic estimate from simulation and cell data
-     - 3.99 pJ per evaluation of the whole tile at typical, all pixels at
-       1.2 V (extracted), 2.99 pJ on the schematic with its wire loads
+     - 3.98 pJ per evaluation of the whole tile at typical, all pixels at
+       1.2 V (extracted), 2.97 pJ on the schematic with its wire loads
    * - Hit rates, typical
      - 99.31 % (maxima) and 97.17 % (minima) of all 16,384 pixels of a
        128x128 natural image agree with the exact extraction, with 1146 of
        1243 maxima and 774 of 1238 minima detected (section III)
-     - 185 of 185 maxima and 173 of 173 minima of the 126x126 interior of the test image flagged (100 %), no false flag beyond 10 mV; 99.70 % and 99.97 % of pixels agree (model fitted on the extracted tile)
+     - 185 of 185 maxima and 173 of 173 minima of the 126x126 interior of the test image flagged (100 %), no false flag beyond 10 mV; 99.67 % and 99.93 % of pixels agree (model fitted on the extracted tile)
    * - Hit rates at the slow corner
      - 96.26 % of pixels agree for maxima, 903 of 1243 maxima detected
        (section III)
@@ -922,7 +925,7 @@ in the following table.
    * - Hit rates with mismatch
      - 90.81 % of pixels agree, 537 of 1243 maxima detected, 16 Monte Carlo
        runs at typical (section III)
-     - 46.7 % of true maxima flagged, mean of 40 samples of the extracted tile's mismatch at slow (model); the decision offset sigma is 5.2 to 6.6 mV
+     - 56.3 % of true maxima flagged, mean of 40 samples of the extracted tile's mismatch at slow (model); the decision offset sigma is 5.1 to 6.3 mV
 
 The published hit percentages count every pixel whose output equals the
 exact extraction, so most of a percentage is made of correctly quiet
@@ -945,7 +948,7 @@ tt,slow,fast``).
 .. image:: discharge_time.png
 
 The decision offsets of the 40 mismatch samples at typical and at slow are
-shown below as flip points less 1.2 V (extracted, ``offset`` bench of the ``signoff run`` of commit 9cd919b on a clean clone). The
+shown below as flip points less 1.2 V (extracted, ``offset`` bench of the ``signoff run`` of commit fa60443 on a clean clone). The
 samples whose flip lies beyond 25 mV give no figure and are not drawn.
 
 .. image:: offset_histogram.png

@@ -1938,15 +1938,43 @@ is slowed most by a slow ramp.
    change is not kept, because the step row holds at every corner with
    the NAND4 tree.
 
-The design as it stands is attempt 3. At tt, 1.08 V, -20 C its lone
-competitor 10 mV beyond the centre is decided by 0.4 ps. The OR window
-there is about 27 ps wide, but its middle lies 13 ps away from that at
-typical and 1.2 V, because the other neighbours, 20 mV behind the
-competitor, land while the slower tree is still switching. A replica with
-the tree's own foot (1.5 um, head 2.4 um) moved the middle by 10 ps
-instead of 13 ps, at the cost of 4 ps between the two views' OR windows
-at typical, and was not kept either.
+5. Attempt 3 in a clean-clone run (commit 4c83a79) decided every
+   ``resolution`` pattern on both views, but lost the lone competitor
+   10 mV beyond the centre at ff, 1.08 V, at both temperatures, by 1.4 to
+   3.3 ps. The OR window there is about 14 ps wide, but its middle lies
+   10 ps away from that at typical and 1.2 V, because the other
+   neighbours, 20 mV behind the competitor, land while the slower tree is
+   still switching. A replica on the tree's own 1.5 um foot, with the
+   head widened to 3.4 um to bring it back to the window at typical,
+   follows the tree better over supply and temperature: in the bounding
+   patterns it left 1.4 ps (``flag_max``, extracted) and 1.0 ps (schematic)
+   at typical and 1.1 and 1.9 ps for the lone 10 mV competitor at ff,
+   1.08 V, -20 and 85 C. This is the design as it stands, with the AND
+   replica's tied devices at 1.40 um.
 
 14.4 The design as it stands
 ----------------------------
 
+
+The OR tree keeps its 2.5 um inputs over a 1.5 um foot and its NAND2 under
+a 2 um head. The OR replica has the tree's 1.5 um foot and a 3.4 um head.
+The AND tree's NAND4 legs are 2.2 um and the AND replica's tied devices
+1.40 um. The neighbours' make-up wires follow the drawn centre's 28.8 fF
+arrival.
+
+The clean-clone run of commit fa60443 decided all 32 patterns of the
+``resolution`` deck on both views and all 24 of the ``step`` deck at its
+twelve points. The least margins at the arbiters were 1.2 ps
+(``flag_max``) and 0.19 ps (``flag_min``) extracted at 3 mV, 0.93 and
+0.80 ps on the schematic, and 0.79 ps at 10 mV (ff, 1.08 V, -20 C). The
+0.19 ps case is the centre at 1.194 V against seven neighbours at 1.197 V
+and one at 1.200 V on input 7, and it lies within the arbiter's fitted
+offset of 0.24 ps. The energy in repeated evaluation was 2.973 pJ on the
+schematic and 3.98 pJ extracted, and the offset sigmas 5.15 and 5.71 mV at
+typical and 5.57 and 6.28 mV at slow, none worse than before. The ``skew``
+bench gave spreads of 25.7 and 15.1 ps, biases of 4.1 and 8.6 ps, and an
+OR arbiter edge mismatch of 2.53 ps against its 2 ps row, because the
+replica's wider head gives ``centre_first`` a faster edge than ``first``.
+That row is listed in ``signoff/pending``. The trees' spread is the cause
+of every near miss here, and the spread rows stay open with the attempts
+of this section.

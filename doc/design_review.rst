@@ -38,8 +38,8 @@ The first review found the following cases.
        gate, identical buffers on the four arbiter inputs.
      - ``skew`` bench at every corner on the extracted detectors;
        ``resolution`` and ``step`` rows. The 5 ps spread budget is not met
-       (25.4 and 14.1 ps at typical), and each replica sits inside its
-       tree's spread (design notes 5.2, 7.9 and 13).
+       (25.7 and 15.1 ps at typical), and each replica sits inside its
+       tree's spread (design notes 5.2, 7.9, 13 and 14).
    * - R2
      - An unsigned skew budget lets the centre path lag and drops the
        model's hit rates below 97 and 95 %.
@@ -337,8 +337,8 @@ resize of the revised front end that is not built yet, and stands in
      - A centre 3 mV ahead of seven close neighbours lost to them, because
        they reach the OR tree together, at its fast end.
      - serious
-     - Replicas centred between both ends of each tree's spread, make-up
-       wires matched (design notes 14).
+     - Replicas centred in each tree's window, the OR replica on the
+       tree's own foot, make-up wires matched (design notes 14).
      - ``resolution`` and ``step`` decks' crowd patterns at a 20 ps step.
    * - R23
      - The energy bench measured the first precharge after the operating

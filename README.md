@@ -62,7 +62,7 @@ likewise, so a tie goes to the neighbours.
 ## 3 Results
 
 The figures below come from the `signoff run` of each configuration in
-`make test` on a clean clone of commit 9cd919b, with the kit's models. In
+`make test` on a clean clone of commit fa60443, with the kit's models. In
 `signoff/monarc.toml` every front end and the whole centre cell (front end,
 detectors and mutexes) are their extracted layouts, capacitance only, and
 the control block and the tile's wiring between cells are schematics with
@@ -94,23 +94,23 @@ The figures of the specification's rows are given in the following table.
 | Row | Limit | Figure | View | Corners | Bench | Status |
 |---|---|---|---|---|---|---|
 | Wrong or unresolved flags over 12 patterns (`function_typ`, `function_corners`) | 0 | 0 | extracted | tt, slow, fast | `function` | met |
-| Wrong flags, 3 mV steps at 1.2 V (`resolution_high`) | 0 | 0 of 24 | extracted | tt | `resolution` | met |
-| The same on the schematic | 0 | 0 of 24 | schematic with wire loads | tt | `resolution` | met |
-| Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 24, also on the schematic | extracted, schematic with wire loads | tt | `resolution` | met |
+| Wrong flags, 3 mV steps at 1.2 V (`resolution_high`) | 0 | 0 of 32 | extracted | tt | `resolution` | met |
+| The same on the schematic | 0 | 0 of 32 | schematic with wire loads | tt | `resolution` | met |
+| Wrong flags, 3 mV steps at 0.7 V (`resolution_low`) | 0 | 0 of 32, also on the schematic | extracted, schematic with wire loads | tt | `resolution` | met |
 | Wrong flags, 10 mV step at 1.2 V (`step_high`) | 0 | 0 | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
 | Wrong flags, 5 mV step at 0.7 V (`step_low`) | 0 | 0 | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `step` | met |
-| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 5.17 mV tt (40 of 40 samples, mean +3.0 mV), 5.69 mV slow (40 of 40, mean +3.7 mV) | extracted | tt, slow | `offset` | open |
-| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 5.87 mV tt (40 of 40 samples, mean -7.9 mV), 6.56 mV slow (40 of 40, mean -10.0 mV) | extracted | tt, slow | `offset` | open |
+| Decision offset sigma, maximum, 1.2 V (`offset_max`) | 5 mV | 5.15 mV tt (40 of 40 samples, mean +2.1 mV), 5.57 mV slow (40 of 40, mean +2.0 mV) | extracted | tt, slow | `offset` | open |
+| Decision offset sigma, minimum, 1.2 V (`offset_min`) | 5 mV | 5.71 mV tt (40 of 40 samples, mean -7.8 mV), 6.28 mV slow (40 of 40, mean -9.9 mV) | extracted | tt, slow | `offset` | open |
 | Both flags valid after `ctrl` rises, 0.705 V (`valid_time`) | 30 ns | 28.1 ns (ss, 1.08 V, 85 C) | extracted | 3 corners x 1.08/1.32 V x -20/85 C | `speed` | met |
-| Energy per evaluation (`energy`) | 3 pJ | 3.99 pJ (all pixels at 1.2 V) | extracted | tt | `energy` | open |
-| The same on the schematic | 3 pJ | 2.99 pJ (2.986 pJ, all pixels at 1.2 V) | schematic with wire loads | tt | `energy` | met |
+| Energy per evaluation (`energy`) | 3 pJ | 3.98 pJ (all pixels at 1.2 V, third evaluation) | extracted | tt | `energy` | open |
+| The same on the schematic | 3 pJ | 2.97 pJ (2.973 pJ, all pixels at 1.2 V, third evaluation) | schematic with wire loads | tt | `energy` | met |
 | Test-mode steps passed (`test_steps`) | 18 | 18 | extracted | tt, slow, fast | `testmode` | met |
 | Pass pin after start (`test_time`) | 2000 ns | 1258.1 ns | extracted | tt, slow, fast | `testmode` | met |
 | True maxima of the test image flagged (`model_max_hits`) | 97 % | 100 % (185 of 185) | model fitted on the extracted tile | tt | `model` | met |
 | True minima flagged (`model_min_hits`) | 95 % | 100 % (173 of 173) | model fitted on the extracted tile | tt | `model` | met |
 | False flags beyond a 10 mV margin (`model_false_flags`) | 0 | 0 | model fitted on the extracted tile | tt | `model` | met |
 | The three model rows on the schematic | as above | 100 %, 100 %, 0 | model fitted on the schematic with wire loads | tt | `model` | met |
-| Maxima flagged with the extracted tile's mismatch (`model_mismatch_max_hits`, stretch) | 90 % | 46.7 % (mean of 40 samples) | model with each sample's offsets | slow, 40 samples | `model_mismatch` | printed only |
+| Maxima flagged with the extracted tile's mismatch (`model_mismatch_max_hits`, stretch) | 90 % | 56.3 % (mean of 40 samples) | model with each sample's offsets | slow, 40 samples | `model_mismatch` | printed only |
 | Model crossing time against the transistors (`model_agreement`) | 10 % | 0.79 % tt, 0.34 % slow, 0.62 % fast | model, extracted front end | tt, slow, fast | `agreement` | met |
 | Sequencer bench failures (`logic_bench`) | 0 | 0 | RTL around the model | | `logic` | met |
 | Sequencer outputs unknown after reset (`logic_reset`) | 0 | 0 | RTL | | `logic` | met |
@@ -121,14 +121,14 @@ The project's own rows are given in the following table.
 
 | Row | Limit | Figure | View | Corners | Bench | Status |
 |---|---|---|---|---|---|---|
-| Arrival lead per mV at 1.2 V (`lead_high`) | 5 ps/mV | 5.715 ps/mV (tt); 6.82 slow, 4.37 fast (printed only) | extracted | tt | `lead` | met |
+| Arrival lead per mV at 1.2 V (`lead_high`) | 5 ps/mV | 5.744 ps/mV (tt); 6.87 slow, 4.35 fast (printed only) | extracted | tt | `lead` | met |
 | Release lift of a 1.2 V line (`release_lift`) | 50 mV | 47.8 mV | extracted | tt | `lead` | met |
-| Movement difference of two lines 3 mV apart (`line_difference`) | 0.3 mV | 0.062 mV | extracted | tt | `lead` | met |
-| OR and AND tree spread | 5 ps | 25.4 and 14.1 ps | extracted | tt | `skew` | open |
-| OR and AND replica bias | 10 ps | 2.2 and 4.3 ps | extracted | tt | `skew` | met |
-| OR replica bias less spread | 2 ps tt, 0 elsewhere | -23.1 ps tt, -33.7 ps slow, -12.7 ps fast | extracted | tt, slow, fast | `skew` | open |
-| AND replica bias less spread | 2 ps tt, 0 elsewhere | -9.7 ps tt, -6.8 ps slow, -11.0 ps fast | extracted | tt, slow, fast | `skew` | open |
-| Arbiter input edge mismatch | 2 ps | 1.37 (OR) and 0.78 ps (AND) | extracted | tt | `skew` | met |
+| Movement difference of two lines 3 mV apart (`line_difference`) | 0.3 mV | 0.063 mV | extracted | tt | `lead` | met |
+| OR and AND tree spread | 5 ps | 25.7 and 15.1 ps | extracted | tt | `skew` | open |
+| OR and AND replica bias | 10 ps | 4.1 and 8.6 ps | extracted | tt | `skew` | met |
+| OR replica bias less spread | 2 ps tt, 0 elsewhere | -21.6 ps tt, -27.8 ps slow, -14.7 ps fast | extracted | tt, slow, fast | `skew` | open |
+| AND replica bias less spread | 2 ps tt, 0 elsewhere | -6.5 ps tt, -0.5 ps slow, -8.8 ps fast | extracted | tt, slow, fast | `skew` | open |
+| Arbiter input edge mismatch | 2 ps | 2.53 (OR) and 0.77 ps (AND) | extracted | tt | `skew` | open (OR) |
 | Wrong flags with a 0.5 V centre step one setup time before release (`pixel_setup`) | 0 | 0 | extracted | tt, slow, fast | `setup` | met |
 | Pixel line error at release after one setup time, 1.1 us (`pixel_settling`) | 0.1 mV | 0.05 mV slow | extracted | tt, slow, fast | `setup` | met |
 | Discharge at 0.7 V, evaluate to arrival (`discharge_budget`) | 23 ns | 26.30 ns (ss, 1.08 V, 85 C), 25.62 to 26.30 ns at the four points | extracted | slow x 1.08/1.32 V x -20/85 C | `discharge` | open |
@@ -157,8 +157,17 @@ several competitors together, and the two differ by more than the lead of
 a 3 mV step, so a replica beyond the whole spread would flag a centre that
 one neighbour beats by 3 mV. The bias and margin rows of the `skew` bench
 keep the plan's rule of a replica beyond the spread and stay open (design
-notes 13). At 1.2 V the smallest arbiter margin is 2.5 ps extracted and
-5.0 ps on the schematic at 3 mV, and 2.9 ps at 10 mV (ff, 1.08 V, 85 C).
+notes 13). Seven neighbours 3 mV behind the centre reach the OR tree
+together, at its fast end, so each flag has a window of only a few ps at
+typical and 1.2 V, and each replica is placed in the middle of what both
+views leave (design notes 14). Every pattern of the `resolution` and
+`step` decks is decided, but with small margins at the arbiters. At 3 mV
+and 1.2 V the least are 1.2 ps (`flag_max`) and 0.19 ps (`flag_min`,
+the centre at 1.194 V against seven neighbours at 1.197 V and one at
+1.200 V on input 7) extracted, and 0.93 and 0.80 ps on the schematic. At
+10 mV the least is 0.79 ps (ff, 1.08 V, -20 C, a lone neighbour at
+1.200 V on input 7). A 0.19 ps margin is within the arbiter's own offset,
+so that decision has no margin left.
 The energy and
 the lead are traded through the node charge and the threshold device's
 area, and three attempts on the design with the series switch (design
@@ -191,13 +200,13 @@ alone, as listed in the following table (extracted, capacitance only).
 | Cell | Area | Wiring | Sign-off |
 |---|---|---|---|
 | `mutex` | 165 um2 | 21.4 fF | `signoff/mutex.toml`: DRC, LVS, grant delay and near tie, planted cut via caught by LVS |
-| `first_arrival` | 1023 um2 | 101 fF | `signoff/first_arrival.toml`: DRC, LVS, input to output delay |
-| `last_arrival` | 882 um2 | 74 fF | `signoff/last_arrival.toml`: DRC, LVS, input to output delay |
+| `first_arrival` | 987 um2 | 101 fF | `signoff/first_arrival.toml`: DRC, LVS, input to output delay |
+| `last_arrival` | 834 um2 | 71.1 fF | `signoff/last_arrival.toml`: DRC, LVS, input to output delay |
 | `frontend` | 830 um2 | 78.0 fF | `signoff/frontend.toml`: DRC, LVS, discharge time |
-| `centre` | 6800 um2 | see below | `signoff/centre.toml`: DRC, LVS, flags and flag delay with neighbours 80 ps early or late |
+| `centre` | 6701 um2 | see below | `signoff/centre.toml`: DRC, LVS, flags and flag delay with neighbours 80 ps early or late |
 
-The centre's arrival carries 26.1 fF inside the centre cell and each
-neighbour input 16.1 to 18.6 fF, and `cells/tile.spice` makes every
+The centre's arrival carries 28.8 fF inside the centre cell and each
+neighbour input 16.2 to 18.7 fF, and `cells/tile.spice` makes every
 neighbour's arrival wire up to the centre's. Magic writes the cap_cmim
 instances without a multiplier, so `make layout` also writes a copy of the
 front end's extraction with m=1 on each (`layout/multiplier.py`), which
@@ -250,22 +259,17 @@ design notes and the design review. The generated decks
 
 `make test` runs every configuration in `signoff/` at once: the main one
 on every core and the short ones one after another beside it on two. On a
-clean clone of commit d685003, on this machine's eight cores, `time make
-test` gave 3257 s of wall time, 22,942 s user and 166 s system, while
-`make replay` (about 1,300 CPU-seconds on four cores) and `make input`
-shared the machine for the first 20 minutes, so the figures are somewhat
-high. That is 23,108 CPU-seconds against the budget of 14,000 (10,000 for
-the transistor rows and 4,000 for the model, agreement, model mismatch,
+clean clone of commit fa60443, on this machine's eight cores, `time make
+test` gave 2560 s of wall time, 19,671 s user and 108 s system. That is
+19,779 CPU-seconds against the budget of 14,000 (10,000 for the
+transistor rows and 4,000 for the model, agreement, model mismatch,
 replay and flow benches and their faults), so the run would take about
-3.2 hours on a two-core machine, past CI's two hours; no two-core run has
-been made. The model's benches and the flow took about 3,650 of them
-(`model_mismatch` 2,933, the `model` bench and its fault on both views
-about 410, `agreement` 70, `flow` about 230). The clean clone of commit
-18e1c61, with the series stop switch, took 20,235 CPU-seconds and 3,110 s.
-The miss and each bench's share are in `signoff/pending` and design notes
+2.7 hours on a two-core machine, past CI's two hours; no two-core run has
+been made. The `resolution` and `step` decks run at a 20 ps step cap with
+32 and 24 patterns, and the `energy` bench runs three evaluations. The
+miss and each bench's share are in `signoff/pending` and design notes
 section 10. `make demo` took 107 s of one core (106.6 s user, 0.6 s
-system) before the revision. `make replay` is not part of `make test`; it
-took about 1,230 CPU-seconds of races.
+system) before the revision. `make replay` is not part of `make test`.
 
 ## 6 Files
 
