@@ -756,8 +756,8 @@ flag on a pixel whose nearest competitor beats it by more than 10 mV.
        to 0.56 mV) on the transistor tile that differ from the model's
      -
      - 0 of 80 (and 0 that differ from the exact comparison), with the
-       series stop switch and again with the stop through the cascode's
-       gate
+       series stop switch, with the stop through the cascode's gate, and
+       again with the detectors of commit fa60443 (654 CPU-seconds)
      - ``make replay``, extracted, tt
 
 A planted fault that takes ``flag_max`` from the maximum arbiter's other

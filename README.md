@@ -142,7 +142,8 @@ from simulations of the drawn blocks, and which then scores the committed
 128x128 test image (`tests/cases/test_image.txt`, written by
 `tests/cases/test_image.py`). `make replay` ran the 20 tightest maxima and
 20 tightest minima of that image (margins 0.013 to 0.56 mV) on the
-extracted tile at typical, and no flag differed from the model's. The
+extracted tile at typical with the detectors of commit fa60443, and no
+flag differed from the model's or from the exact comparison. The
 sequencer's rows come from an Icarus testbench around the model
 (`benches/logic_bench.sv`, `benches/logic_reset.sv`) and from the stock
 OpenROAD flow on sg13g2_stdcell (`flow/run.sh`). The planted faults are
