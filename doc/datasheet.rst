@@ -257,7 +257,8 @@ and the wiring between cells as schematics with estimated loads. The view
 called *schematic* has every cell from its schematic with estimated wire
 loads (``signoff/schematic.toml``): 2 fF on every internal net of the drawn
 cells and of the control block, 5 fF on each arrival and mutex grant, 2 fF
-on each detector output and 10 fF on ``precharge_n`` and ``evaluate``. The corners are typical (tt, 1.2 V,
+on each detector output and 10 fF on ``precharge_n`` and ``evaluate``,
+without the neighbours' arrival make-up wires. The corners are typical (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V,
 85 C, best-case passives); rows marked with crossings are also run at
 1.08 and 1.32 V and at -20 and 85 C at each process. A row that is not met

@@ -72,9 +72,10 @@ schematic. `signoff/schematic.toml` runs them on the schematic, where the
 drawn cells take their estimated wire loads again from `build/wired`
 (design notes 7.19). That view adds 2 fF to every internal net of the
 drawn cells, 5 fF to each arrival and mutex grant, 2 fF to each detector
-output and 10 fF to `precharge_n` and `evaluate`, and the control block
-carries 2 fF on each internal net. `signoff/monarc.toml` also judges the energy row `signoff/monarc.toml` also judges the energy row
-on the extracted view, which is stricter. A row that is not met is listed
+output and 10 fF to `precharge_n` and `evaluate`, the control block
+carries 2 fF on each internal net, and the neighbours' arrival make-up
+wires are left out. `signoff/monarc.toml` also judges the energy row on
+the extracted view, which is stricter. A row that is not met is listed
 in `signoff/pending` with its figure. The sigmas of the offset rows in the
 table are the standard deviations of the flips that the bench logs of the
 same run give.
