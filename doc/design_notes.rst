@@ -1871,8 +1871,8 @@ carries 28.8 fF on ``arrival0``, and each wire is now made up to it from
 the extraction of each input net in the same cell (``signoff extract
 signoff/monarc.toml centre``, every capacitor on the net summed). A
 change of the detectors changes these nets, so the values follow the
-drawn cell. With all nine pixels at 1.2 V the neighbours still arrive
-0.7 to 5.0 ps before the centre at typical. Adjacent arrival inputs in
+drawn cell. On the detectors of note 13, with all nine pixels at 1.2 V,
+the neighbours still arrived 0.7 to 5.0 ps before the centre at typical. Adjacent arrival inputs in
 the centre cell couple by 4.5 to 5.5 fF. Turning those couplings into
 ground capacitance in a copy of the extraction spread the neighbours'
 arrivals over 1.4 ps instead of 4.3 ps in that pattern, but moved the

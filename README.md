@@ -267,7 +267,10 @@ test` gave 2560 s of wall time, 19,671 s user and 108 s system. That is
 transistor rows and 4,000 for the model, agreement, model mismatch,
 replay and flow benches and their faults), so the run would take about
 2.7 hours on a two-core machine, past CI's two hours; no two-core run has
-been made. The `resolution` and `step` decks run at a 20 ps step cap with
+been made. A clean clone of commit 9307c1c, which changes only documents
+and `signoff/pending` against fa60443, gave 2702 s, 20,226 s user and
+108 s system (20,334 CPU-seconds) while `make replay` and `make plots`
+shared the machine for its first ten minutes. The `resolution` and `step` decks run at a 20 ps step cap with
 32 and 24 patterns, and the `energy` bench runs three evaluations. The
 miss and each bench's share are in `signoff/pending` and design notes
 section 10. `make demo` took 107 s of one core (106.6 s user, 0.6 s
